@@ -1,0 +1,34 @@
+* aldwake bench sources
+
+* RF source pair
+* Two antiphase 50 ohm sources through 100 pF DC blocks. The EMF amplitude of
+* each source follows the voltage on ENV, so sqrt(200 ohm * P) gives P per tone.
+.subckt bench_rf_source RFP RFN ENV freq=915e6
+Bp emfp 0 V = v(ENV) * sin(6.283185307179586 * {freq} * time)
+Bn emfn 0 V = -v(ENV) * sin(6.283185307179586 * {freq} * time)
+Rp emfp blockp 50
+Rn emfn blockn 50
+Cp blockp RFP 100p
+Cn blockn RFN 100p
+.ends bench_rf_source
+
+* Two-tone RF source pair
+.subckt bench_rf_two_tone RFP RFN emf=44.7m f1=915e6 f2=920e6
+Vp emfp mid SIN(0 {emf} {f1})
+Vp2 mid 0 SIN(0 {emf} {f2})
+Vn emfn midn SIN(0 {-emf} {f1})
+Vn2 midn 0 SIN(0 {-emf} {f2})
+Rp emfp blockp 50
+Rn emfn blockn 50
+Cp blockp RFP 100p
+Cn blockn RFN 100p
+.ends bench_rf_two_tone
+
+* LO source pair
+* 905 MHz trapezoids of 0.6 V open-circuit amplitude with 100 ps edges.
+.subckt bench_lo_source LOP LON freq=905e6
+Vp emfp 0 PULSE(-0.6 0.6 0 100p 100p {0.5 / freq - 100p} {1 / freq})
+Vn emfn 0 PULSE(0.6 -0.6 0 100p 100p {0.5 / freq - 100p} {1 / freq})
+Rp emfp LOP 50
+Rn emfn LON 50
+.ends bench_lo_source

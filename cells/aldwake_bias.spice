@@ -1,0 +1,112 @@
+* aldwake bias generator
+.subckt aldwake_bias VDD VSS VGM VAUX VLOB VOCM VIFCM VDCM BGOOD IB_CM IB_IF IB_DET IB_CMP IB_TH
+
+* Generate the reference current
+* Use pfet_01v8_lvt mirrors, because a pfet_01v8 needs about 1.36 V of V_SG
+* at ss_cold and would leave XMN2 in triode.
+XMN1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two 4/2 units, I_REF 20 uA
+XMN2 PG NG NB VSS sky130_fd_pr__nfet_01v8 l=2 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ ratio 4
+XRREF NB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3.6 $ R_B near 5.2 kohm sets I_REF
+XMP1 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four 2/1 fingers of 5 uA
+XMP2 NG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ mirrors I_REF into XMN1
+
+* Start the loop from zero
+XMS1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up near 1 uA
+XMS2 SU NG VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit overrides the pull-up
+XMS3 PG SU NG VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector, off once NG is up
+* Couple SU to the rising supply, because below about 0.6 V the weak
+* pull-up loses to leakage.
+XCSU VDD SU sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, outruns the leakage on a 10 us ramp
+
+* Flag the bias as up
+* Hold BGOOD low for about 3.5 us after the loop starts, because the detector
+* swings above its reference while the bias settles and would pulse WAKE.
+* SU discharges the delay capacitor whenever I_REF is below about 10% of its
+* expected value, where XMS2, at half of I_REF, loses to XMS1.
+XMD1 DLY PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ near 0.25 uA into XCDLY
+XMD2 DLY SU VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCDLY DLY VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF for the delay
+XMB1 BGN DLY VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2 BGN DLY VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Keep XMB4 a pfet_01v8, because an lvt device there leaks more than XMB3
+* conducts below about 0.5 V at ff_hot and BGOOD would follow VDD.
+XMB3 BGOOD BGN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB4 BGOOD BGN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Make the falling current
+XPF0 FD PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 5 uA finger
+XMF1 FD FG VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ weak inversion for headroom
+XMF2 PF FD FG VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower onto R_F
+XRF FG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23 $ R_F near 22 kohm sets I_FALL near 20 uA
+XPF PF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four 4/1 fingers of 5 uA
+
+* Replicate one main device
+* Finger counts of XPMR and XPMF set the main current and its I_REF share.
+XPMR VGM PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ I_REF share, 16 fingers
+XPMF VGM PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=256 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14 $ I_FALL share, 64 fingers
+XMM VGM VGM MS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ one main device
+XRA MS TAP VSS sky130_fd_pr__res_high_po w=5.73 l=1.364 $ R_a, 150 ohm
+XRB TAP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.364 $ R_b, 150 ohm
+
+* Replicate one auxiliary device
+* Finger counts of XPAR and XPAF set the auxiliary current and its mix,
+* which is the knob that holds the gm3 null over temperature.
+XPAR VAUX PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ I_REF share, three 2.5 uA fingers
+XPAF VAUX PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ I_FALL share, six 2.5 uA fingers
+XMA VAUX VAUX TAP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ one auxiliary device
+
+* Replicate the quad at crossing
+XPQR VLOB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ main mix over 8
+XPQF VLOB PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+XMQ VLOB VLOB QS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter of one quad device
+XRQ QS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=29.6 $ 7 kohm, 0.35 V drain target
+
+* Divide VDD for common modes
+* VIFCM and VDCM sit at two thirds of VDD, so the IF tails and the detector
+* followers keep their headroom and DET stays high enough for the comparator.
+XRO1 VDD VOCM VSS sky130_fd_pr__res_high_po w=0.35 l=296 $ 3 uA string, VOCM at 0.555 VDD
+XRO2 VOCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=368
+XRI1 VDD VIFCM VSS sky130_fd_pr__res_high_po w=0.35 l=166 $ VIFCM at 2/3 VDD
+XRI2 VIFCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=333
+XRD1 VDD VDCM VSS sky130_fd_pr__res_high_po w=0.35 l=166 $ VDCM at 2/3 VDD
+XRD2 VDCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=333
+XCO VOCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, settles in about 0.2 us
+XCI VIFCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCD VDCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* Mirror I_REF to the sinks
+XMCM IB_CM NG VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+XMIF IB_IF NG VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA
+XMDT IB_DET NG VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+XMCP IB_CMP NG VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+XMT1 IB_TH NG T1 VSS sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units in series carry about a fifth, 2 uA
+XMT2 T1 NG T2 VSS sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT3 T2 NG T3 VSS sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT4 T3 NG VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Estimate wire loads
+CwNG NG VSS 3f
+CwPG PG VSS 5f
+CwPF PF VSS 5f
+CwFD FD VSS 2f
+CwFG FG VSS 2f
+CwSU SU VSS 2f
+CwDLY DLY VSS 2f
+CwBGN BGN VSS 2f
+CwMS MS VSS 3f
+CwTAP TAP VSS 3f
+CwQS QS VSS 2f
+CwVGM VGM VSS 5f
+CwVAUX VAUX VSS 5f
+CwVLOB VLOB VSS 5f
+CwVOCM VOCM VSS 3f
+CwVIFCM VIFCM VSS 3f
+CwVDCM VDCM VSS 3f
+CwBGOOD BGOOD VSS 5f
+CwIBCM IB_CM VSS 3f
+CwIBIF IB_IF VSS 3f
+CwIBDET IB_DET VSS 3f
+CwIBCMP IB_CMP VSS 3f
+CwIBTH IB_TH VSS 3f
+
+.ends

@@ -1,0 +1,38 @@
+* aldwake envelope detector
+.subckt aldwake_envdet AP AN DET DREF VDCM IB_DET VDD VSS
+
+* Mirror IB_DET to the tails
+XPD IB_DET IB_DET VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA diode
+XPM NREF IB_DET VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XND NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two 8/4 units
+
+* Couple the inputs
+XCP AP GP sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF with 100 kohm, corner near 0.8 MHz
+XCN AN GN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XRP GP VDCM VSS sky130_fd_pr__res_high_po w=0.35 l=105 $ 100 kohm
+XRN GN VDCM VSS sky130_fd_pr__res_high_po w=0.35 l=105
+
+* Rectify with source followers
+XFP VDD GP CS VSS sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ overdrive near 0.1 V sets the square law
+XFN VDD GN CS VSS sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XTS CS NREF VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ four units, 20 uA
+
+* Filter the envelope
+XRF CS DET VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm with 2 pF, 100 ns
+XCF DET VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* Replicate the rest level
+* DREF is taken from the common source with no filter, so the threshold
+* current returned into it meets a low impedance.
+XQP VDD VDCM DREF VSS sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copies of XFP, XFN and XTS
+XQN VDD VDCM DREF VSS sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XTR DREF NREF VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* Wire loads
+Cw1 GP VSS 2f
+Cw2 GN VSS 2f
+Cw3 CS VSS 3f
+Cw4 DET VSS 3f
+Cw5 DREF VSS 3f
+Cw6 NREF VSS 3f
+.ends

@@ -1,0 +1,153 @@
+#!/usr/bin/env python3
+# Composed wake threshold
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+SOURCE_OHMS = 200.0
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class ThresholdError(Exception):
+    pass
+
+
+def emf_to_dbm(emf_volts):
+    if not emf_volts > 0:
+        raise ThresholdError(f"source amplitude {emf_volts!r} is not positive")
+    return 10.0 * math.log10(emf_volts ** 2 / SOURCE_OHMS / 1e-3)
+
+
+def dbm_to_emf(dbm):
+    return math.sqrt(SOURCE_OHMS * 1e-3 * 10.0 ** (dbm / 10.0))
+
+
+def read_figures(text, names):
+    """Take each named figure exactly once from simulator output."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, raw = match.groups()
+        if name in found:
+            raise ThresholdError(f"figure {name} printed twice")
+        try:
+            value = float(raw)
+        except ValueError:
+            raise ThresholdError(f"figure {name} is not a number: {raw!r}") from None
+        if not math.isfinite(value):
+            raise ThresholdError(f"figure {name} is not finite: {raw!r}")
+        found[name] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ThresholdError("missing figures: " + ", ".join(missing))
+    return found
+
+
+def read_transfer(text, count):
+    names = [f"amp_mv_{index}" for index in range(count)]
+    names += [f"det_mv_{index}" for index in range(count)]
+    figures = read_figures(text, names)
+    return [(figures[f"amp_mv_{index}"], figures[f"det_mv_{index}"]) for index in range(count)]
+
+
+def trip_amplitude(points, trip_mv):
+    """Detector input amplitude at which DET - DREF first reaches the trip level.
+
+    points are (amplitude, DET - DREF) pairs in any order. The crossing is
+    interpolated on log amplitude, where the detector law is close to straight.
+    """
+    signal = sorted((amp, det) for amp, det in points if amp > 0)
+    if len(signal) < 2:
+        raise ThresholdError("the detector transfer needs two points with signal")
+    if trip_mv <= signal[0][1]:
+        raise ThresholdError(
+            f"trip level {trip_mv:.3f} mV is at or below the smallest measured output {signal[0][1]:.3f} mV")
+    for (amp_low, det_low), (amp_high, det_high) in zip(signal, signal[1:]):
+        if det_low < trip_mv <= det_high:
+            share = (trip_mv - det_low) / (det_high - det_low)
+            return math.exp(math.log(amp_low) + share * (math.log(amp_high) - math.log(amp_low)))
+    raise ThresholdError(
+        f"trip level {trip_mv:.3f} mV is above the largest measured output {signal[-1][1]:.3f} mV")
+
+
+def compose(gain, points, trip_mv, quiet_mv):
+    """Input-referred threshold in dBm and the no-signal margin in mV.
+
+    gain is the detector input amplitude per volt of source EMF, points the
+    detector transfer, trip_mv the comparator trip (DET - DREF) and quiet_mv
+    DET - DREF with no signal.
+    """
+    if not gain > 0:
+        raise ThresholdError(f"chain gain {gain!r} is not positive")
+    margin = trip_mv - quiet_mv
+    amplitude = trip_amplitude(points, trip_mv)
+    return {"input_dbm": emf_to_dbm(amplitude / 1e3 / gain), "quiet_margin_mv": margin}
+
+
+def run_deck(path, header, netlist, workdir):
+    name = Path(path).stem
+    body = (BENCHES / path).read_text().replace("$ROOT", str(ROOT))
+    title, _, rest = body.partition("\n")
+    deck = workdir / f"threshold_{name}.sp"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
+    log = workdir / f"threshold_{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
+                                cwd=workdir, check=False)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise ThresholdError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "no such vector" in lowered:
+            raise ThresholdError(f"{deck.name}: {line.strip()}")
+    return text
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"threshold: {missing.args[0]} is not set", file=sys.stderr)
+        return 2
+    try:
+        print("threshold: chain gain to the detector input", flush=True)
+        gain_figures = read_figures(run_deck("threshold/gain.sp", header, netlist, workdir),
+                                    ["det_input_mv", "source_emf_mv", "iref_ua"])
+        gain = gain_figures["det_input_mv"] / gain_figures["source_emf_mv"]
+
+        print("threshold: detector transfer through the IF amplifier", flush=True)
+        transfer_text = run_deck("threshold/transfer.sp", header, netlist, workdir)
+        count = int(read_figures(transfer_text, ["points"])["points"])
+        points = read_transfer(transfer_text, count)
+        quiet_mv = read_figures(transfer_text, ["quiet_det_mv"])["quiet_det_mv"]
+
+        print("threshold: comparator trip", flush=True)
+        trip_text = run_deck("comparator.sp", header, netlist, workdir)
+        trip_mv = read_figures(trip_text, ["trip_rise_mv"])["trip_rise_mv"]
+
+        print(f"chain_gain_db = {20 * math.log10(gain):.3f}")
+        print(f"iref_ua = {gain_figures['iref_ua']:.3f}")
+        print(f"quiet_det_mv = {quiet_mv:.3f}")
+        print(f"trip_mv = {trip_mv:.3f}")
+        print(f"quiet_margin_mv = {trip_mv - quiet_mv:.3f}", flush=True)
+        result = compose(gain, points, trip_mv, quiet_mv)
+        print(f"input_dbm = {result['input_dbm']:.3f}")
+    except ThresholdError as error:
+        print(f"threshold: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
