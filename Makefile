@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/aldwake.toml
 RF ?= -40dBm
 RF_DBM := $(patsubst %dBm,%,$(RF))
-PATTERN_RUN := build/signoff/aldwake.sim.pattern/spec/pattern/tt
+PATTERN_RUNS := build/signoff/aldwake.sim.pattern/spec/pattern
 
 .PHONY: typ corners test unit signoff layout extract model testmode help
 
@@ -18,7 +18,8 @@ help:
 typ: $(PYTHON)
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt --at power_dbm=$(RF_DBM)
-	$(PYTHON) scripts/plot_pattern.py $(PATTERN_RUN)/run.log $(PATTERN_RUN)/pattern_wave.txt build/typ_pattern.png
+	run=$$(ls -d $(PATTERN_RUNS)/tt_power_dbm_* | head -n 1) && \
+	  $(PYTHON) scripts/plot_pattern.py $$run/run.log $$run/pattern_wave.txt build/typ_pattern.png
 
 # Run every bench at every corner
 corners:

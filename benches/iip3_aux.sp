@@ -2,13 +2,12 @@
 .include $ROOT/benches/include/sources.spice
 .include $ROOT/cells/aldwake_mixer.spice
 
-* Power the shared bias
+* Power a bias for each chain
+* Each chain gets its own bias, so its sinks and references are exactly as
+* in the product. The second chain's VAUX output is left unused.
 Vdd vdd 0 {vdd}
-* The bias has one sink of each kind, so the chains share them. Both CMFB
-* tails hang on IB_CM and IB_CMP (10 uA each) and both IF amplifiers on
-* IB_IF, IB_DET and IB_TH (16 uA each), which keeps the chains identical
-* apart from VAUX.
-Xbias vdd 0 vgm vaux vlob vocm vifcm vdcm bgood ibcm ibif ibif ibcm ibif aldwake_bias
+Xbiasa vdd 0 vgma vaux vloba vocma vifcma vdcma bgooda ibcma ibifa ibdeta ibcmpa ibtha aldwake_bias
+Xbiasb vdd 0 vgmb vauxb vlobb vocmb vifcmb vdcmb bgoodb ibcmb ibifb ibdetb ibcmpb ibthb aldwake_bias
 
 * Drive each chain with its own two tones and LO
 .param power_dbm = -20
@@ -19,12 +18,12 @@ Xrfb rfpb rfnb bench_rf_two_tone emf={emf}
 Xlob lopb lonb bench_lo_source
 
 * Run one chain with the auxiliary pair
-Xmixa rfpa rfna lopa lona ifpa ifna vgm vaux vlob vocm ibcm vdd 0 aldwake_mixer
-Xifa ifpa ifna apa ana vifcm ibif vdd 0 aldwake_ifamp
+Xmixa rfpa rfna lopa lona ifpa ifna vgma vaux vloba vocma ibcma vdd 0 aldwake_mixer
+Xifa ifpa ifna apa ana vifcma ibifa vdd 0 aldwake_ifamp
 
 * Hold the other chain's auxiliary gates at VSS
-Xmixb rfpb rfnb lopb lonb ifpb ifnb vgm 0 vlob vocm ibcm vdd 0 aldwake_mixer
-Xifb ifpb ifnb apb anb vifcm ibif vdd 0 aldwake_ifamp
+Xmixb rfpb rfnb lopb lonb ifpb ifnb vgmb 0 vlobb vocmb ibcmb vdd 0 aldwake_mixer
+Xifb ifpb ifnb apb anb vifcmb ibifb vdd 0 aldwake_ifamp
 
 .control
 set num_threads=1
@@ -33,7 +32,7 @@ save v(ifpa) v(ifna) v(ifpb) v(ifnb) v(xrfa.emfp)
 
 * Check the bias at the operating point
 op
-let iref = 1e6 * @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+let iref = 1e6 * @m.xbiasa.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref"
 if iref < 2
   echo "iip3_aux: bias did not start"

@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 Xbias vdd 0 vgm vaux vlob vocm vifcm vdcm bgood ibcm ibif ibdet ibcmp ibth aldwake_bias
 
 * Attach idle RF and LO source networks
-* The AC runs linearise at the operating point, where the coupling
+* The AC runs use the operating point, where the coupling
 * capacitors hold every quad gate at VLOB, so the LO rests at its crossing.
 Venv env 0 0
 Xrf rfp rfn env bench_rf_source

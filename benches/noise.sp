@@ -2,12 +2,12 @@
 .option sparse
 
 * Hold the quad in one static state
-* The LO pins are replaced by DC gate drive at VLOB +- 0.55 V, the swing that the
+* The LO pins are replaced by DC gate drive at VLOB +- 0.32 V, the swing that the
 * LO puts on the quad gates. state = 1 or -1 picks the state.
 .param state = 1
 Vdd vdd 0 {vdd}
-Vgatep logp vlob {0.55 * state}
-Vgaten logn vlob {-0.55 * state}
+Vgatep logp vlob {0.32 * state}
+Vgaten logn vlob {-0.32 * state}
 
 * Drive the RF pins from one 100 ohm differential source
 Vsrc srcp 0 DC 0 AC 1

@@ -40,20 +40,33 @@ XMF2 PF FD FG VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=2
 XRF FG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23 $ R_F near 22 kohm sets I_FALL near 20 uA
 XPF PF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four 4/1 fingers of 5 uA
 
-* Replicate one main device
+* Replicate one main device at the LO crossing
+* The two quad copies hold the replica's drain where the core's main drain
+* sits at the crossing, and VGM is taken from their drain. A diode-connected
+* replica would run at a V_DS of 0.8 V and set the core 15% low.
 * Finger counts of XPMR and XPMF set the main current and its I_REF share.
 XPMR VGM PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ I_REF share, 16 fingers
 XPMF VGM PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=256 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14 $ I_FALL share, 64 fingers
-XMM VGM VGM MS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ one main device
-XRA MS TAP VSS sky130_fd_pr__res_high_po w=5.73 l=1.364 $ R_a, 150 ohm
-XRB TAP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.364 $ R_b, 150 ohm
+XQR1 VGM VLOB DR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ one quad device
+XQR2 VGM VLOB DR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ and its partner at the crossing
+XMM DR VGM MS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ one main device
+
+* Copy the core's degeneration split
+XRA1 MS SA VSS sky130_fd_pr__res_high_po w=5.73 l=1.364 $ R_a, 225 ohm from three 150 ohm units
+XRA2 SA TAP VSS sky130_fd_pr__res_high_po w=5.73 l=1.364
+XRA3 SA TAP VSS sky130_fd_pr__res_high_po w=5.73 l=1.364
+XRB1 TAP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.364 $ R_b, 75 ohm from two units
+XRB2 TAP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.364
 
 * Replicate one auxiliary device
+* XQA holds the replica's drain at the main drain's level too, because the
+* short device's threshold moves with V_DS by more than the null allows.
 * Finger counts of XPAR and XPAF set the auxiliary current and its mix,
 * which is the knob that holds the gm3 null over temperature.
-XPAR VAUX PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ I_REF share, three 2.5 uA fingers
-XPAF VAUX PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ I_FALL share, six 2.5 uA fingers
-XMA VAUX VAUX TAP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ one auxiliary device
+XPAR VAUX PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_REF share, one 2.5 uA finger
+XPAF VAUX PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ I_FALL share, three 2.5 uA fingers
+XQA VAUX VLOB DA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quad current density at 10 uA
+XMA DA VAUX TAP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ one auxiliary device
 
 * Replicate the quad at crossing
 XPQR VLOB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ main mix over 8
@@ -94,6 +107,9 @@ CwSU SU VSS 2f
 CwDLY DLY VSS 2f
 CwBGN BGN VSS 2f
 CwMS MS VSS 3f
+CwSA SA VSS 2f
+CwDR DR VSS 3f
+CwDA DA VSS 2f
 CwTAP TAP VSS 3f
 CwQS QS VSS 2f
 CwVGM VGM VSS 5f

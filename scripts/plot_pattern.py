@@ -8,6 +8,7 @@ from pathlib import Path
 def read_decisions(log_text):
     rows = {}
     for line in log_text.splitlines():
+        line = line.strip().strip('"')
         for label in ("sent", "received"):
             prefix = f"pattern: {label}"
             if line.startswith(prefix):
