@@ -133,5 +133,6 @@ specification's limits, and runs in ``make test`` at the corners it lists.
      - serious
      - Full-size main and auxiliary replicas on a full-size degeneration
        string, at about 0.4 mA more supply current.
-     - ``aux_replica_match`` at every corner. A fixed-seed mismatch row for
-       IIP3 is listed in ``signoff/pending`` until it is built.
+     - ``aux_replica_match`` at every corner, and ``iip3_mismatch`` (15
+       fixed-seed mismatch samples of the two-tone IIP3 at tt and ss_cold).
+       The auxiliary improvement under mismatch is not sampled yet.

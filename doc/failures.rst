@@ -65,3 +65,54 @@ IF gain spread with the bias current
    An 11% sigma of I_REF over mismatch samples gave 1.2 dB sigma of IF gain.
    The IF and detector mirrors are larger. The remaining spread comes from
    I_REF and is open for the corners and mismatch work.
+
+Mixer
+-----
+
+IIP3 near 4.5 dBm, made worse by the auxiliary pair
+   With 0.55 V of LO on the quad gates, the main drain rose to 0.79 V at the
+   LO peak and the quad left saturation. Shunt capacitors in the LO coupling
+   cut the gate swing to 0.32 V, which was worth about 5 dB.
+
+Auxiliary pair nulled the transconductor but not the mixer
+   With 100/0.5 loads the load carried a fifth of the IF current, and the CMFB
+   modulated its output conductance at the IM2 frequency. Loads of 200/1 fix
+   it, and they also raised the conversion gain from 8.4 dB (load r_o near
+   7.6 kohm) to about 11 dB.
+
+Null too shallow with the tap halfway
+   The tap voltage follows the signal and cancels part of the auxiliary gate
+   drive. The tap sits a quarter of the way up R_s (225 and 75 ohm).
+
+Main drain in triode with VLOB at 1.0 V
+   The quad's V_GS with body effect is about 0.8 V, so 0.35 V at the crossing
+   needs VLOB near 1.17 V at tt. VLOB comes from the quad replica.
+
+Core main current 15% low against its replica
+   The diode-connected main replica ran at a V_DS of 0.82 V while the core's
+   main devices sit near 0.24 V, so the core carried 338 uA for the replica's
+   401 uA, and the auxiliary V_GS differed from its replica's by 36 mV. Both
+   replicas now sit under quad copies gated from VLOB, so their drains are
+   where the core's are at the LO crossing, and the difference is below 0.4 mV
+   at every corner.
+
+Auxiliary improvement hidden by the IF amplifier
+   At -20 dBm per tone the IF amplifier's first stage clipped, and its 48/0.3
+   input devices drew a nonlinear current through their Cgs. That set the
+   mixer's IIP3 near 6 dBm, below its 8 dBm with the auxiliary gates off, so
+   the auxiliary pair showed -1.5 dB of improvement. With a linear stand-in
+   load the same mixer gave 10.7 dBm off and 26.5 dBm at the VAUX optimum. The
+   IF amplifier now starts with a degenerated stage (16/0.15 lvt inputs, 2.35
+   kohm to one shared tail) that stays linear at 0.27 V peak, and a third stage
+   restores the gain.
+
+Bench stimulus traps
+   Two SIN() terms on one voltage source silently gave a wrong stimulus, so the
+   two-tone source uses two sources in series. ngspice's fft zero-pads to a
+   power of two, so the benches take 32768 points at a 12.207 ps step.
+
+Split-tail noise in the degenerated IF stage
+   Two tails with the degeneration resistor between the sources raised the
+   input noise from 12 to 33 nV/rtHz, because the tails' noise appears
+   differentially. The stage uses one shared tail with half the resistor on
+   each side (18 nV/rtHz).
