@@ -6,7 +6,10 @@
 .param emf = {sqrt(200 * 1e-3 * pow(10, power_dbm / 10))}
 Venv env 0 {emf}
 Xsource rfp rfn env bench_rf_source
-Rload rfp rfn 100
+
+* Load with 100 ohm centred on ground
+Rloadp rfp 0 50
+Rloadn rfn 0 50
 
 .control
 set num_threads=1
