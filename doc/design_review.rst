@@ -112,7 +112,9 @@ specification's limits, and runs in ``make test`` at the corners it lists.
        current, fault reruns, extraction and the flow.
      - minor
      - The budget includes them, and faults aim at short benches.
-     - Per-bench times are read from ``report.json`` of a whole run.
+     - Per-bench times are taken from the run folders of a whole
+       ``signoff run`` (the longest single run is the 8-bit pattern, about
+       7 minutes; the 93 threshold runs take the most CPU time in all).
    * - DR13
      - Threshold current and detector law move together by about 4 dB over
        corners.

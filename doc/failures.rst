@@ -37,13 +37,13 @@ BGOOD leaking high at ff_hot
    VDD below 0.5 V, so BGOOD followed VDD at ff_hot. The BGOOD output pull-up
    is a pfet_01v8.
 
+IF amplifier, detector and comparator
+-------------------------------------
+
 WAKE leaking high during the supply ramp at ff_hot
    With the comparator's output pull-up a pfet_01v8_lvt, WAKE rose to 18% of
    VDD at ff_hot while VDD passed 0.4 to 0.5 V, although BGOOD was low. The
    pull-up is a pfet_01v8, and the peak falls below 1%.
-
-IF amplifier, detector and comparator
--------------------------------------
 
 Rising trip below the threshold
    The rising trip came 1.4 mV below I_TH*R_TH, because the pair's drains sit
