@@ -21,9 +21,9 @@ the envelope into WAKE. It works from 1.62 to 1.98 V and from -40 to 105 C.
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet), simulated
-with estimated wire loads by `signoff run signoff/aldwake.toml` on commit
-3a207da, unless the last column names another run. The corners are tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
+with estimated wire loads, from `make test` in a clean clone of commit
+5adf8c4, whose `signoff run signoff/aldwake.toml` ended SIGNOFF OPEN. The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
 105 C, low R and C). The specification asks for most rows on the extracted
 core, which does not exist yet.
 
@@ -59,12 +59,6 @@ The project's own rows, from the same run, hold the review cases:
 | I_REF in every transistor bench | at least 4 uA | 20.4 uA | 13.3 uA | 32.2 uA |
 | IF amplifier gain at 10 MHz | at least 29 dB | 32.6 dB | 29.9 dB | 34.2 dB |
 | bench source power into 100 ohm, less -40 dBm | within 0.1 dB at tt | -0.004 dB | | |
-
-The IF amplifier gain row and the bench source row were added after that run,
-and their figures are from `signoff sim signoff/aldwake.toml detector` and
-`rf_source` on commit 145d755. The no-RF margin row judged tt only in that
-run. Its ss_cold and ff_hot figures are from the same run's threshold samples,
-and the row now judges all three corners.
 
 ## Use
 
