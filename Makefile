@@ -18,7 +18,7 @@ help:
 typ: $(PYTHON)
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt --at power_dbm=$(RF_DBM)
-	run=$$(ls -d $(PATTERN_RUNS)/tt_power_dbm_* | head -n 1) && \
+	run=$$(ls -td $(PATTERN_RUNS)/tt_power_dbm_* | head -n 1) && \
 	  $(PYTHON) scripts/plot_pattern.py $$run/run.log $$run/pattern_wave.txt build/typ_pattern.png
 
 # Run every bench at every corner

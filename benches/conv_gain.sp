@@ -30,9 +30,6 @@ let vgs_real = @m.xmixer.xcore.xa1.msky130_fd_pr__nfet_01v8[vgs]
 let vgs_replica = @m.xbias.xma.msky130_fd_pr__nfet_01v8[vgs]
 let aux_delta = 1e3 * (vgs_real - vgs_replica)
 echo "aux_vgs_delta_mv = $&aux_delta"
-if iref < 2
-  echo "conv_gain: bias did not start"
-end
 
 * Record two 5 MHz periods after 400 ns of settling
 * 32768 points at a fixed step make the FFT bins fall on multiples of 2.5 MHz.

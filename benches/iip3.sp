@@ -33,9 +33,6 @@ save @m.xmixer.xcore.xl2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xmixer.xcore.xl2.m
 op
 let iref = 1e6 * @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref"
-if iref < 2
-  echo "iip3: bias did not start"
-end
 
 * Record two 5 MHz periods after 400 ns of settling
 tran 12.20703125p 799.987793n 400n 10p

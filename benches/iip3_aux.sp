@@ -34,9 +34,6 @@ save v(ifpa) v(ifna) v(ifpb) v(ifnb) v(xrfa.emfp)
 op
 let iref = 1e6 * @m.xbiasa.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref"
-if iref < 2
-  echo "iip3_aux: bias did not start"
-end
 
 * Record two 5 MHz periods after 400 ns of settling
 tran 12.20703125p 799.987793n 400n 10p

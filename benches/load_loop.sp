@@ -30,9 +30,6 @@ set num_threads=1
 op
 let iref = 1e6 * @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref"
-if iref < 2
-  echo "load_loop: bias did not start"
-end
 
 * Run the voltage injection, then the current injection
 ac dec 40 10 10g

@@ -130,14 +130,20 @@ def main():
         transfer_text = run_deck("threshold/transfer.sp", header, netlist, workdir)
         count = int(read_figures(transfer_text, ["points"])["points"])
         points = read_transfer(transfer_text, count)
-        quiet_mv = read_figures(transfer_text, ["quiet_det_mv"])["quiet_det_mv"]
+        transfer_figures = read_figures(transfer_text, ["quiet_det_mv", "iref_ua"])
+        quiet_mv = transfer_figures["quiet_det_mv"]
 
         print("threshold: comparator trip", flush=True)
         trip_text = run_deck("comparator.sp", header, netlist, workdir)
-        trip_mv = read_figures(trip_text, ["trip_rise_mv"])["trip_rise_mv"]
+        trip_figures = read_figures(trip_text, ["trip_rise_mv", "iref1_ua", "iref2_ua"])
+        trip_mv = trip_figures["trip_rise_mv"]
+
+        # Report the least I_REF of the three decks
+        iref_ua = min(gain_figures["iref_ua"], transfer_figures["iref_ua"],
+                      trip_figures["iref1_ua"], trip_figures["iref2_ua"])
 
         print(f"chain_gain_db = {20 * math.log10(gain):.3f}")
-        print(f"iref_ua = {gain_figures['iref_ua']:.3f}")
+        print(f"iref_ua = {iref_ua:.3f}")
         print(f"quiet_det_mv = {quiet_mv:.3f}")
         print(f"trip_mv = {trip_mv:.3f}")
         print(f"quiet_margin_mv = {trip_mv - quiet_mv:.3f}", flush=True)
