@@ -113,8 +113,8 @@ specification's limits, and runs in ``make test`` at the corners it lists.
      - minor
      - The budget includes them, and faults aim at short benches.
      - Per-bench times are taken from the run folders of a whole
-       ``signoff run`` (the longest single run is the 8-bit pattern, about
-       7 minutes; the 93 threshold runs take the most CPU time in all).
+       ``signoff run`` (the longest single run is the 8-bit pattern, 5 to 7
+       minutes depending on load; the 93 threshold runs take the most CPU time in all).
    * - DR13
      - Threshold current and detector law move together by about 4 dB over
        corners.

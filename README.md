@@ -22,7 +22,7 @@ the envelope into WAKE. It works from 1.62 to 1.98 V and from -40 to 105 C.
 
 Every figure below is from the schematic (no block is drawn yet), simulated
 with estimated wire loads, from `make test` in a clean clone of commit
-5adf8c4, whose `signoff run signoff/aldwake.toml` ended SIGNOFF OPEN. The
+90af810, whose `signoff run signoff/aldwake.toml` ended SIGNOFF OPEN. The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
 105 C, low R and C). The specification asks for most rows on the extracted
 core, which does not exist yet.
