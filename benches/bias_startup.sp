@@ -16,7 +16,7 @@ Rlon lon 0 50
 Xtop rfp rfn lop lon wake vdd 0 aldwake_top
 Cwake wake 0 1p
 
-.save v(vdd) v(wake) v(xtop.vgm) v(xtop.vaux) v(xtop.vlob) v(xtop.vocm) v(xtop.vifcm) v(xtop.vdcm) v(xtop.bgood)
+.save v(vdd) v(wake) v(xtop.det) v(xtop.dref) v(xtop.vgm) v(xtop.vaux) v(xtop.vlob) v(xtop.vocm) v(xtop.vifcm) v(xtop.vdcm) v(xtop.bgood)
 .save @m.xtop.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xtop.xbias.xmcm.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmif.msky130_fd_pr__nfet_01v8[id]
 .save @m.xtop.xbias.xmdt.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmcp.msky130_fd_pr__nfet_01v8[id]
@@ -71,5 +71,17 @@ let wake_ramp_peak_pct = 100 * wake_ramp_peak / supply
 echo "wake_ramp_peak_pct = $&wake_ramp_peak_pct"
 let bgood_us = vecmax((v(xtop.bgood) lt 0.5 * supply) * time) * 1e6
 echo "bgood_us = $&bgood_us"
+
+* Take the detector's peak excursion while BGOOD is high
+* It is printed against the trip near 18 mV, because the comparator's own
+* offset at power-up only shows in WAKE.
+let bgood_high = v(xtop.bgood) gt 0.5 * supply
+if vecmax(bgood_high) > 0
+  let excursion = (v(xtop.det) - v(xtop.dref)) * bgood_high - 1 * (1 - bgood_high)
+  let det_excursion_mv = vecmax(excursion) * 1e3
+  echo "det_excursion_mv = $&det_excursion_mv"
+else
+  echo "start-up: BGOOD never rose, so the detector excursion is not taken"
+end
 .endc
 .end

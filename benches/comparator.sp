@@ -33,6 +33,7 @@ let iref1 = 1e6 * @m.xbias1.xmn1.msky130_fd_pr__nfet_01v8[id]
 let iref2 = 1e6 * @m.xbias2.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref1_ua = $&iref1"
 echo "iref2_ua = $&iref2"
+set iref2_text = "$&iref2"
 
 * Take the tail headroom of the first chain
 let tail_vds = abs(@m.xcomparator1.xpt.msky130_fd_pr__pfet_01v8_lvt[vds])
@@ -45,6 +46,14 @@ let ratio = tail_id / ref_id
 echo "pair_current_ratio = $&ratio"
 let det_v = v(det1)
 echo "det_v = $&det_v"
+
+* Take the threshold source and sink of the ramp chain
+* Their difference flows into DREF, so it moves the trip by itself.
+let source_ua = 1e6 * abs(@m.xcomparator2.xpts.msky130_fd_pr__pfet_01v8_lvt[id])
+let sink_ua = 1e6 * abs(@m.xcomparator2.xnts.msky130_fd_pr__nfet_01v8[id])
+let imbalance_na = 1e3 * (source_ua - sink_ua)
+echo "ith_source_ua = $&source_ua"
+echo "ith_imbalance_na = $&imbalance_na"
 
 * Place the ramp, the rest and the 60 mV step around DREF
 * Up 50 mV and down again at 2.5 mV/us, then a step at 44 us.
@@ -62,6 +71,12 @@ let across = v(xcomparator2.refg) - v(dref2)
 meas tran ith_rth avg across from=0.5u to=1u
 let ith_rth_mv = 1e3 * ith_rth
 echo "ith_rth_mv = $&ith_rth_mv"
+
+* Refer the threshold to I_REF
+* This leaves the spread of the threshold mirrors and R_TH without that of the
+* reference itself.
+let per_iref = ith_rth_mv / $iref2_text
+echo "ith_rth_per_iref_kohm = $&per_iref"
 
 * Take the crossings of WAKE on the ramp
 let trip_rise = -1

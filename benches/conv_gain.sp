@@ -20,13 +20,14 @@ Xifamp ifp ifn ap an vifcm ibif vdd 0 aldwake_ifamp
 .control
 set num_threads=1
 set specwindow=none
-save v(ifp) v(ifn) v(xrf.emfp)
+save v(ifp) v(ifn) v(xrf.emfp) v(xmixer.auxp) v(xmixer.xcore.tp)
 
 * Check the bias at the operating point
 op
 let iref = 1e6 * @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref"
-let vgs_real = @m.xmixer.xcore.xa1.msky130_fd_pr__nfet_01v8[vgs]
+* Take the core device's V_GS from its nets, which survive extraction
+let vgs_real = v(xmixer.auxp) - v(xmixer.xcore.tp)
 let vgs_replica = @m.xbias.xma.msky130_fd_pr__nfet_01v8[vgs]
 let aux_delta = 1e3 * (vgs_real - vgs_replica)
 echo "aux_vgs_delta_mv = $&aux_delta"

@@ -1,6 +1,11 @@
 * aldwake bench two-tone IIP3
 .include $ROOT/benches/include/sources.spice
 .include $ROOT/cells/aldwake_mixer.spice
+* The drawn core's own configuration supplies only the core
+.include $ROOT/cells/aldwake_bias.spice
+.include $ROOT/cells/aldwake_rfin.spice
+.include $ROOT/cells/aldwake_loin.spice
+.include $ROOT/cells/aldwake_ifamp.spice
 
 * Power the bias
 Vdd vdd 0 {vdd}
@@ -16,18 +21,50 @@ Xlo lop lon bench_lo_source
 Xmixer rfp rfn lop lon ifp ifn vgm vaux vlob vocm ibcm vdd 0 aldwake_mixer
 Xifamp ifp ifn ap an vifcm ibif vdd 0 aldwake_ifamp
 
+* Copy each core device's terminals onto a shadow device
+* The drawn core is simulated extracted, with its devices renumbered, so the
+* headroom is read from shadow copies outside it. Each copy has the core
+* device's size and sees its terminal voltages through an E source, so it
+* has the same V_DSAT, apart from its own draw in a mismatch sample, and
+* loads nothing.
+Edp sdp 0 xmixer.xcore.dp 0 1
+Edn sdn 0 xmixer.xcore.dn 0 1
+Esp ssp 0 xmixer.xcore.sp 0 1
+Esn ssn 0 xmixer.xcore.sn 0 1
+Erfp srfp 0 rfp 0 1
+Erfn srfn 0 rfn 0 1
+Elogp slogp 0 xmixer.logp 0 1
+Elogn slogn 0 xmixer.logn 0 1
+Eifp sifp 0 ifp 0 1
+Eifn sifn 0 ifn 0 1
+Elg slg 0 xmixer.lg 0 1
+XSM1 sdp srfp ssp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XSM2 sdn srfn ssn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XSQ1 sifp slogp sdp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XSQ2 sifn slogn sdp 0 sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XSQ3 sifp slogn sdn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XSQ4 sifn slogp sdn 0 sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XSL1 sifp slg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+XSL2 sifn slg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=1 w=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
+
+* Tighten the step and reltol for the IM3 lines
+* They lie about 75 dB below the tones. At a 2.5 ps step and reltol 1e-4,
+* halving the step, doubling the record or tightening reltol tenfold moves
+* the figure by less than 0.1 dB.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 set specwindow=none
 save v(ifp) v(ifn) v(xrf.emfp)
-save @m.xmixer.xcore.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xmixer.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xmixer.xcore.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xmixer.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xmixer.xcore.xq1.msky130_fd_pr__nfet_01v8[vds] @m.xmixer.xcore.xq1.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xmixer.xcore.xq2.msky130_fd_pr__nfet_01v8[vds] @m.xmixer.xcore.xq2.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xmixer.xcore.xq3.msky130_fd_pr__nfet_01v8[vds] @m.xmixer.xcore.xq3.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xmixer.xcore.xq4.msky130_fd_pr__nfet_01v8[vds] @m.xmixer.xcore.xq4.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xmixer.xcore.xl1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xmixer.xcore.xl1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xmixer.xcore.xl2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xmixer.xcore.xl2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsm1.msky130_fd_pr__nfet_01v8[vds] @m.xsm1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsm2.msky130_fd_pr__nfet_01v8[vds] @m.xsm2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsq1.msky130_fd_pr__nfet_01v8[vds] @m.xsq1.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsq2.msky130_fd_pr__nfet_01v8[vds] @m.xsq2.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsq3.msky130_fd_pr__nfet_01v8[vds] @m.xsq3.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsq4.msky130_fd_pr__nfet_01v8[vds] @m.xsq4.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xsl1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsl1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xsl2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xsl2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * Check the bias at the operating point
 op
@@ -35,17 +72,17 @@ let iref = 1e6 * @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref"
 
 * Record two 5 MHz periods after 400 ns of settling
-tran 12.20703125p 799.987793n 400n 10p
+tran 12.20703125p 799.987793n 400n 2.5p
 
 * Take the least headroom over the record
-let m1 = abs(@m.xmixer.xcore.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmixer.xcore.xm1.msky130_fd_pr__nfet_01v8[vdsat])
-let m2 = abs(@m.xmixer.xcore.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmixer.xcore.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-let q1 = abs(@m.xmixer.xcore.xq1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmixer.xcore.xq1.msky130_fd_pr__nfet_01v8[vdsat])
-let q2 = abs(@m.xmixer.xcore.xq2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmixer.xcore.xq2.msky130_fd_pr__nfet_01v8[vdsat])
-let q3 = abs(@m.xmixer.xcore.xq3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmixer.xcore.xq3.msky130_fd_pr__nfet_01v8[vdsat])
-let q4 = abs(@m.xmixer.xcore.xq4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xmixer.xcore.xq4.msky130_fd_pr__nfet_01v8[vdsat])
-let l1 = abs(@m.xmixer.xcore.xl1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xmixer.xcore.xl1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let l2 = abs(@m.xmixer.xcore.xl2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xmixer.xcore.xl2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m1 = abs(@m.xsm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsm1.msky130_fd_pr__nfet_01v8[vdsat])
+let m2 = abs(@m.xsm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsm2.msky130_fd_pr__nfet_01v8[vdsat])
+let q1 = abs(@m.xsq1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsq1.msky130_fd_pr__nfet_01v8[vdsat])
+let q2 = abs(@m.xsq2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsq2.msky130_fd_pr__nfet_01v8[vdsat])
+let q3 = abs(@m.xsq3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsq3.msky130_fd_pr__nfet_01v8[vdsat])
+let q4 = abs(@m.xsq4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsq4.msky130_fd_pr__nfet_01v8[vdsat])
+let l1 = abs(@m.xsl1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsl1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let l2 = abs(@m.xsl2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xsl2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let main_mv = 1e3 * min(vecmin(m1), vecmin(m2))
 let quad_mv = 1e3 * min(min(vecmin(q1), vecmin(q2)), min(vecmin(q3), vecmin(q4)))
 let load_mv = 1e3 * min(vecmin(l1), vecmin(l2))

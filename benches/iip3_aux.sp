@@ -25,6 +25,12 @@ Xifa ifpa ifna apa ana vifcma ibifa vdd 0 aldwake_ifamp
 Xmixb rfpb rfnb lopb lonb ifpb ifnb vgmb 0 vlobb vocmb ibcmb vdd 0 aldwake_mixer
 Xifb ifpb ifnb apb anb vifcmb ibifb vdd 0 aldwake_ifamp
 
+* Tighten the step and reltol for the IM3 lines
+* They lie about 75 dB below the tones. At a 2.5 ps step and reltol 1e-4,
+* halving the step, doubling the record or tightening reltol tenfold moves
+* the figure by less than 0.1 dB.
+.options reltol=1e-4
+
 .control
 set num_threads=1
 set specwindow=none
@@ -36,7 +42,7 @@ let iref = 1e6 * @m.xbiasa.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref"
 
 * Record two 5 MHz periods after 400 ns of settling
-tran 12.20703125p 799.987793n 400n 10p
+tran 12.20703125p 799.987793n 400n 2.5p
 linearize v(ifpa) v(ifna) v(ifpb) v(ifnb) v(xrfa.emfp)
 let vifa = v(ifpa) - v(ifna)
 let vifb = v(ifpb) - v(ifnb)

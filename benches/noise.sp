@@ -23,37 +23,46 @@ Xcore rfp rfn auxp auxn logp logn ifp ifn vocm ibcm cmo cmo vdd 0 aldwake_mixer_
 Xifamp ifp ifn ap an vifcm ibif vdd 0 aldwake_ifamp
 Xenvdet ap an det dref vdcm ibdet vdd 0 aldwake_envdet
 
+* Short the outputs for the transfer runs only
+* The capacitors are negligible until they are altered to 1 F.
+Vshortp ifp shortp 0
+Vshortn ifn shortn 0
+Cshortp shortp 0 1e-18
+Cshortn shortn 0 1e-18
+
 .control
 op
 let iref = 1e6 * @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref"
 
-* Run .noise at 10 MHz in both states
-noise v(ifp, ifn) vsrc lin 1 10e6 10e6
-let out_first = noise1.onoise_spectrum
-let in_first = noise1.inoise_spectrum
-set out_first_text = "$&out_first"
-set in_first_text = "$&in_first"
-alterparam state = -1
-reset
-noise v(ifp, ifn) vsrc lin 1 10e6 10e6
-let out_second = noise2.onoise_spectrum
-let in_second = noise2.inoise_spectrum
+* Take noise and transfer in each static state
+* The output density comes from .noise at the 10 MHz IF, each device's terms
+* printed for the estimate. The transfer is the 10 MHz gain scaled by the
+* output short-circuit current at 915 MHz over that at 10 MHz, so the path
+* through the DC blocks and the auxiliary links is taken at RF, where the
+* signal passes it. At the IF they would attenuate the signal but not the
+* circuit's own noise.
+set plot_number = 1
+foreach name first second
+  noise v(ifp, ifn) vsrc lin 1 10e6 10e6 1
+  setplot noise{$plot_number}
+  print all > noise_{$name}.txt
+  ac lin 1 10e6 10e6
+  let gain_if = mag(v(ifp) - v(ifn))
+  set gain_if_text = "$&gain_if"
+  alter cshortp = 1
+  alter cshortn = 1
+  ac lin 1 10e6 10e6
+  let short_if = mag(i(vshortp) - i(vshortn))
+  set short_if_text = "$&short_if"
+  ac lin 1 915e6 915e6
+  let gain = $gain_if_text * mag(i(vshortp) - i(vshortn)) / $short_if_text
+  echo "gain_$name = $&gain"
 
-* Estimate DSB noise figure
-* A hard-switched quad passes the source noise of every LO harmonic, while the
-* DSB signal sees (2/pi)^2 of the static gain in each sideband, hence pi^2/8.
-let out_first = $out_first_text
-let in_first = $in_first_text
-let gain_first = out_first / in_first
-let gain_second = out_second / in_second
-let source_density = 4 * 1.380649e-23 * 290 * 100
-let out_mean = (out_first^2 + out_second^2) / 2
-let gain_mean = (gain_first + gain_second) / 2
-echo "noise: output density $&out_first and $&out_second V/rtHz, gain $&gain_first and $&gain_second"
-let nf_static = 10 * log10(out_mean / gain_mean^2 / source_density)
-let nf_dsb = nf_static + 10 * log10(3.141592653589793^2 / 8)
-echo "nf_static_db = $&nf_static"
-echo "nf_dsb_db = $&nf_dsb"
+  * Flip the quad for the second state
+  alterparam state = -1
+  reset
+  set plot_number = 3
+end
 .endc
 .end

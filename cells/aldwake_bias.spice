@@ -19,11 +19,14 @@ XMS3 PG SU NG VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 p
 XCSU VDD SU sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, outruns the leakage on a 10 us ramp
 
 * Flag the bias as up
-* Hold BGOOD low for about 3.5 us after the loop starts, because the detector
-* swings above its reference while the bias settles and would pulse WAKE.
+* Hold BGOOD low for about 10 us after the loop starts, so that it rises
+* after a 10 us supply ramp even at ff_hot, where I_REF comes up earliest and
+* is largest. The detector swings above its reference while the bias settles,
+* and the comparator's output stage is not yet decided while VDD still ramps.
+* With a 3.5 us delay one mismatch sample at ff_hot pulsed WAKE to 61% of VDD.
 * SU discharges the delay capacitor whenever I_REF is below about 10% of its
 * expected value, where XMS2, at half of I_REF, loses to XMS1.
-XMD1 DLY PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ near 0.25 uA into XCDLY
+XMD1 DLY PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=12 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ near 0.08 uA into XCDLY
 XMD2 DLY SU VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCDLY DLY VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF for the delay
 XMB1 BGN DLY VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -38,6 +41,10 @@ XPF0 FD PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4
 XMF1 FD FG VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ weak inversion for headroom
 XMF2 PF FD FG VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower onto R_F
 XRF FG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23 $ R_F near 22 kohm sets I_FALL near 20 uA
+* Load FD, the loop's high-impedance node, so its pole dominates. Without
+* it the loop crosses unity near 520 MHz, past the pole at FG, with 4 deg of
+* phase margin.
+XCFD FD VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, unity gain near 36 MHz
 XPF PF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four 4/1 fingers of 5 uA
 
 * Replicate one main device at the LO crossing
@@ -49,7 +56,7 @@ XPMR VGM PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=32 nf=16 ad=4.64 as=5.22 p
 XPMF VGM PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=256 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14 $ I_FALL share, 64 fingers
 XQR1 VGM VLOB DR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ one quad device
 XQR2 VGM VLOB DR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ and its partner at the crossing
-XMM DR VGM MS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ one main device
+XMM DR VGM MS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ one main device
 
 * Copy the core's degeneration split
 XRA1 MS SA VSS sky130_fd_pr__res_high_po w=5.73 l=1.364 $ R_a, 225 ohm from three 150 ohm units

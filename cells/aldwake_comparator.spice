@@ -37,14 +37,21 @@ XNO WAKE NW VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4
 XPO WAKE NW VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Set the threshold
-* I_TH is sourced into REFG and sunk from DREF by matched mirrors, so the
+* I_TH is sourced into TH and sunk from DREF by matched mirrors, so the
 * detector carries only their difference.
 XPTD IB_TH IB_TH VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for output resistance
-XPTS REFG IB_TH VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPTS TH IB_TH VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPTK NK IB_TH VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNTK NK NK VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNTS DREF NK VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRTH REFG DREF VSS sky130_fd_pr__res_high_po w=0.69 l=15.6 $ R_TH near 8.5 kohm, threshold at the -50 dBm level
+XRTH TH DREF VSS sky130_fd_pr__res_high_po w=0.69 l=15.6 $ R_TH near 8.5 kohm, threshold at the -50 dBm level
+
+* Filter the threshold like DET
+* Both inputs must lag a common-mode step alike. R_TH and XRFR add up to the
+* detector's 25 kohm filter resistor, and XCFR matches its capacitor. The
+* filter carries no DC current, so the threshold stays I_TH*R_TH.
+XRFR TH REFG VSS sky130_fd_pr__res_high_po w=0.35 l=15.8 $ 16.6 kohm
+XCFR REFG VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
 
 * Wire loads
 Cw1 TAIL VSS 3f
@@ -55,4 +62,5 @@ Cw5 P VSS 2f
 Cw6 NW VSS 2f
 Cw7 REFG VSS 3f
 Cw8 WAKE VSS 5f
+Cw9 TH VSS 3f
 .ends

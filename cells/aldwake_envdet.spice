@@ -18,15 +18,29 @@ XFN VDD GN CS VSS sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58
 XTS CS NREF VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ four units, 20 uA
 
 * Filter the envelope
-XRF CS DET VSS sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm with 2 pF, 100 ns
+* Keep R_F at 25 kohm. With the comparator's input pair on DET the filter
+* settles near 60 ns, and DET falls from a strong burst within the next bit.
+XRF CS DET VSS sky130_fd_pr__res_high_po w=0.35 l=24.8 $ 25 kohm with 2 pF
 XCF DET VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * Replicate the rest level
 * DREF is taken from the common source with no filter, so the threshold
 * current returned into it meets a low impedance.
-XQP VDD VDCM DREF VSS sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copies of XFP, XFN and XTS
-XQN VDD VDCM DREF VSS sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XQP VDD GR DREF VSS sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ copies of XFP, XFN and XTS
+XQN VDD GR DREF VSS sky130_fd_pr__nfet_01v8 l=2 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XTR DREF NREF VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* Couple the replica to the input common mode
+* AP and AN follow VDD through their loads, and the detector gates follow them
+* through their links. The replica gates take the same common mode through a
+* link of the same time constant, so a supply step moves DET and DREF alike.
+* Equal halves from AP and AN cancel the signal. The link has half of a
+* detector link's capacitance at twice its resistance, because it loads AP and
+* AN and sets their upper corner.
+XCRP AP GR sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF each, 1 pF for 200 ns
+XCRN AN GR sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XRRP GR VDCM VSS sky130_fd_pr__res_high_po w=0.35 l=429 $ 400 kohm each, 200 kohm together
+XRRN GR VDCM VSS sky130_fd_pr__res_high_po w=0.35 l=429
 
 * Wire loads
 Cw1 GP VSS 2f
@@ -35,4 +49,5 @@ Cw3 CS VSS 3f
 Cw4 DET VSS 3f
 Cw5 DREF VSS 3f
 Cw6 NREF VSS 3f
+Cw7 GR VSS 3f
 .ends

@@ -52,9 +52,10 @@ XR3N G3N VIFCM VSS sky130_fd_pr__res_high_po w=0.35 l=263
 XT3 S3 NREF VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 20 units, 200 uA
 XM3P AN G3P S3 VSS sky130_fd_pr__nfet_01v8 l=0.3 w=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ gm near 1.9 mS at 100 uA
 XM3N AP G3N S3 VSS sky130_fd_pr__nfet_01v8 l=0.3 w=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+* The detector's replica links load AP and AN with 0.5 pF each, which sets
+* the upper corner near 50 MHz, so the outputs carry no shunt capacitor.
 XL3P VDD AP VSS sky130_fd_pr__res_high_po w=1.41 l=17 $ 4.2 kohm, sets the detector drive swing
 XL3N VDD AN VSS sky130_fd_pr__res_high_po w=1.41 l=17
-XB3 AP AN sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, upper corner near 50 MHz
 
 * Wire loads
 Cw1 G1P VSS 2f

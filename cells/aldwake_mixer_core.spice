@@ -3,8 +3,8 @@
 .subckt aldwake_mixer_core RFP RFN AUXP AUXN LOGP LOGN IFP IFN VOCM IB_CM CMO LG VDD VSS
 
 * Convert RF to current
-XM1 DP RFP SP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32 $ moderate inversion at 400 uA
-XM2 DN RFN SN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XM1 DP RFP SP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ moderate inversion at 400 uA, low V_DSAT for the ff_hot stack
+XM2 DN RFN SN VSS sky130_fd_pr__nfet_01v8 l=0.15 w=40 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * Degenerate with a low tap
 * R_a is 225 ohm and R_b 75 ohm, so the tap sits a quarter of the way up
@@ -39,8 +39,8 @@ XL1 IFP LG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=200 nf=20 ad=29 as=31.9 pd=
 XL2 IFN LG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=200 nf=20 ad=29 as=31.9 pd=205.8 ps=226.38
 
 * Sense the common mode
-XRC1 IFP CM VSS sky130_fd_pr__res_high_po w=1.41 l=12.69 $ 3.2 kohm, sets the differential load
-XRC2 IFN CM VSS sky130_fd_pr__res_high_po w=1.41 l=12.69
+XRC1 IFP CM VSS sky130_fd_pr__res_high_po w=1.41 l=13.25 $ 3.33 kohm, sets the differential load and the gain margin at ff_hot
+XRC2 IFN CM VSS sky130_fd_pr__res_high_po w=1.41 l=13.25
 XCC1 IFP CM sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF lead, keeps the sense path wideband
 XCC2 IFN CM sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
@@ -59,23 +59,5 @@ XPL2 CMO X VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=2.4 nf=1 ad=0.696 as=0.696 
 * Compensate the CMFB loop
 XCM1 CMO IFP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.5 pF Miller, splits the output pole
 XCM2 CMO IFN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-
-* Estimate wire loads
-CwDP DP VSS 5f
-CwDN DN VSS 5f
-CwSP SP VSS 3f
-CwSN SN VSS 3f
-CwSAP SAP VSS 2f
-CwSAN SAN VSS 2f
-CwTP TP VSS 3f
-CwTN TN VSS 3f
-CwIFP IFP VSS 5f
-CwIFN IFN VSS 5f
-CwCM CM VSS 3f
-CwX X VSS 2f
-CwTAIL TAIL VSS 2f
-CwNB NB VSS 2f
-CwCMO CMO VSS 3f
-CwLG LG VSS 5f
 
 .ends aldwake_mixer_core
