@@ -37,8 +37,8 @@ specification's limits, and runs in ``make test`` at the corners it lists.
        sit on VDCM like the replica's.
      - ``threshold_quiet_margin`` (30 mismatch samples at every corner, trip
        less DET - DREF with no RF, through the mismatched IF amplifier).
-       ``wake_quiet`` on the worst sample is not run yet; it belongs to the
-       corners and mismatch work.
+       ``make wake-worst`` runs ``wake_quiet`` on the worst sample, but it
+       has not been run yet.
    * - DR3
      - The load common-mode loop has 16 to 38 degrees of phase margin,
        because the sense midpoint drives the load gates through R_cm/2.
@@ -63,8 +63,9 @@ specification's limits, and runs in ``make test`` at the corners it lists.
      - DREF from the replica's common source with no RC, and I_TH sourced
        and sunk by matched mirrors.
      - ``comparator_trip_error`` (slow DET ramp at typical, trip within
-       1 mV of DREF + I_TH*R_TH). The 30 mismatch samples of the I_TH
-       mirrors are not run yet.
+       1 mV of DREF + I_TH*R_TH), and ``ith_mirror_mismatch`` (I_TH*R_TH per
+       unit of I_REF over 30 samples at tt, mean and 3 sigma within 0.725 to
+       1.0 kohm).
    * - DR6
      - A full-size auxiliary replica on a tenth-size string puts the tap
        34 mV off, beyond the null's window at ff_hot.
@@ -79,8 +80,10 @@ specification's limits, and runs in ``make test`` at the corners it lists.
      - serious
      - A falling V_GS/R current mixed into the auxiliary replica current,
        whose ratio is the knob.
-     - The VAUX sweep of plus and minus 30 mV at every corner is not built
-       yet; it belongs to the corners work.
+     - ``make vaux-sweep`` (VAUX plus and minus 30 mV in 5 mV steps at every
+       corner), recorded in ``doc/vaux_sweep.rst``. The replica sits -14.5,
+       +22.2 and +9.8 mV from the peak at tt, ss_cold and ff_hot, outside
+       5 mV, and this is listed as open.
    * - DR8
      - Setting each source to the open-circuit voltage of P reads 6 dB high.
      - minor
@@ -93,8 +96,9 @@ specification's limits, and runs in ``make test`` at the corners it lists.
      - The guard is a floor of 4 uA, at least 10% of the expected I_REF at
        every corner, and BGOOD holds WAKE low.
      - ``bias_running_*`` rows in every transistor bench, and the bias
-       start-up bench prints the WAKE peak during the ramp. The mismatch
-       start-up runs and the planted dead start-up are not built yet.
+       start-up bench prints the WAKE peak during the ramp over 30 samples at
+       every corner. The planted dead start-up is caught by
+       ``bias_startup``.
    * - DR10
      - 1 nF DC blocks make VGM slew for about 73 us.
      - minor
@@ -120,8 +124,9 @@ specification's limits, and runs in ``make test`` at the corners it lists.
        corners.
      - minor
      - Budget recomputed, with a falling share in I_TH as the knob.
-     - ``wake_threshold`` at tt, ss_cold and ff_hot. The crossings are not
-       run yet.
+     - ``wake_threshold`` at tt, ss_cold and ff_hot. ``make crossings`` ran once
+       (recorded in ``doc/crossings.rst``). It misses conversion gain at
+       ff_hot_low (7.90 dB), which is listed as open.
    * - DR14
      - G_m is nearer 1.85 mS, so the gain margin at the worst corner is
        1 to 1.5 dB.
@@ -137,4 +142,90 @@ specification's limits, and runs in ``make test`` at the corners it lists.
        string, at about 0.4 mA more supply current.
      - ``aux_replica_match`` at every corner, and ``iip3_mismatch`` (15
        fixed-seed mismatch samples of the two-tone IIP3 at tt and ss_cold).
-       The auxiliary improvement under mismatch is not sampled yet.
+       ``iip3_aux_mismatch`` (15 samples at tt) gives 5.51 to 10.41 dB on
+       the schematic, with two samples below 6 dB, and is listed as open.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read as netlists and testbenches and simulated at
+single corners. Each case below was measured on the first cut. FR1 is also
+the second review's case 2 (SR2), and FR2 its case 3 (SR3). FR4, the IIP3
+sweep for the datasheet, is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FR1 (SR2)
+     - A 0.1 V supply step in 100 ns under a -60 dBm carrier moved
+       DET - DREF from 1.8 to 20.2 mV, beyond the trip, because the
+       detector gates followed AP and AN while DREF followed VDCM.
+     - serious
+     - The replica gates take the AP/AN common mode through a link of the
+       same 200 ns time constant, and the comparator filters its reference
+       like DET. Fixed.
+     - ``wake_low_supply_step`` and ``supply_step_excursion`` (whole chain,
+       every corner, excursion 0.135, 0.186 and 0.094 of the trip at tt,
+       ss_cold and ff_hot), ``supply_step_mismatch`` and
+       ``wake_low_supply_step_mismatch`` (block testbench, 30 samples, every
+       corner), and the planted fault that ties the replica gates back to
+       VDCM.
+   * - FR2 (SR3)
+     - The start-up testbench had no mismatch, so a comparator offset of
+       either sign at power-up was never tried.
+     - serious
+     - With 30 samples one ff_hot sample pulsed WAKE to 61% of VDD, because
+       BGOOD rose mid-ramp. BGOOD's delay is now about 10 us, past the
+       10 us ramp at every corner. Fixed for the 10 us ramp. A 500 us ramp
+       still raises WAKE on that sample, which is listed as open
+       (``slow_ramp_wake``).
+     - ``wake_low_at_startup`` with 30 samples at every corner, and the
+       planted dead start-up caught by ``bias_startup``.
+   * - FR3
+     - The two-tone IIP3 moved by several dB with reltol, step and record.
+     - minor
+     - A 2.5 ps largest step and reltol 1e-4 in iip3 and iip3_aux, where a
+       halved step, a doubled record and a tenfold tighter reltol each move
+       the figure by 0.1 dB or less. Fixed.
+     - The study is recorded in the design failures ("IIP3 moved by the
+       simulator settings").
+   * - FR5
+     - Conversion gain at ff_hot was 8.30 dB against 8 before extraction.
+     - minor
+     - Main devices of 40/0.15 and sense resistors of 3.33 kohm. Fixed, with
+       8.49 dB at ff_hot on the extracted core, 0.49 dB over the limit. At
+       the crossing ff_hot_low (1.62 V) it is 7.90 dB, which is listed.
+     - ``conversion_gain`` on the extracted core at every corner.
+   * - FR6
+     - At -10 dBm every zero after a one read as one.
+     - serious
+     - The cause is found (the AC links keep a residual of the burst that
+       the detector rectifies). Longer links cured it but broke the
+       threshold testbench under mismatch, so they were taken out. Still
+       open.
+     - ``wake_strong_burst`` (isolated ones and zeros at -10 dBm, every
+       corner) fails at tt and ss_cold with 3 bit errors and is listed in
+       ``signoff/pending``.
+   * - FR7
+     - The bias block's inner loops had no stability figure.
+     - minor
+     - The falling-current loop had 4.4 degrees of margin at tt. A 0.4 pF
+       capacitor on FD makes its pole dominant. Fixed.
+     - ``falling_loop_phase_margin``, ``vgm_loop_phase_margin`` and
+       ``vaux_loop_phase_margin`` (two injections, every corner, 83 to 110
+       degrees).
+   * - FR8
+     - The static-state noise estimate took its transfer at the IF.
+     - minor
+     - The transfer is taken at 915 MHz, and the transconductor's flicker
+       terms, which a switching quad moves away from the IF, are dropped.
+       The stretch attempt (200 ohm degeneration) missed 20 dB and cost the
+       auxiliary pair's 6 dB, so it was dropped. The method is fixed, and the
+       stretch row is unmet.
+     - ``noise_figure_dsb`` at every corner (stretch, printed).

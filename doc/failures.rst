@@ -214,11 +214,14 @@ Noise attempt that cost the auxiliary pair's improvement
    dropped, and the stretch row is unmet.
 
 Gain margin at ff_hot
-   Conversion gain at ff_hot was 8.30 dB against 8, and 8.19 dB with the
-   estimated parasitics above. Wider main devices (40/0.15, eight fingers)
-   raise G_m and lower V_DSAT, and sense resistors of 3.33 kohm raise R_L.
-   With the same estimated parasitics the gain is 8.98 dB at ff_hot, and the
-   least mixer headroom at ff_hot rose from 50.3 to 65.8 mV.
+   Conversion gain at ff_hot was 8.30 dB against 8, and 8.19 dB with
+   estimated parasitics of 25 fF on DP and DN, 35 fF on IFP and IFN and 25 fF
+   on the quad gates. Wider main devices (40/0.15, eight fingers) raise G_m
+   and lower V_DSAT, and sense resistors of 3.33 kohm raise R_L. On the
+   schematic the gain at ff_hot is then 8.98 dB and the least mixer headroom
+   65.8 mV, up from 50.3 mV. With the drawn core extracted the gain at ff_hot
+   is 8.49 dB, because the extracted wiring puts about 48 fF on DP and DN
+   and 146 fF on IFP and IFN, more than the estimate.
 
 Layout
 ------

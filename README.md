@@ -20,74 +20,79 @@ the envelope into WAKE. It works from 1.62 to 1.98 V and from -40 to 105 C.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated
-with estimated wire loads, from `make test` in a clean clone of commit
-90af810, whose `signoff run signoff/aldwake.toml` ended SIGNOFF OPEN. The
-corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
-105 C, low R and C). The specification asks for most rows on the extracted
-core, which does not exist yet.
+The mixer core is drawn (`layout/aldwake_mixer_core.tcl`) and every row that
+instantiates it simulates its extracted netlist. The other blocks are
+schematics with estimated wire loads. The figures below are from `make test`
+in a clean clone of commit 15ffa2b (run ``ci-15ffa2b``), unless a row names
+another run. `signoff run signoff/aldwake_core.toml` ended SIGNOFF PASS there
+(DRC, LVS with 34 devices and 14 ports, core IIP3 on the extracted core). The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and
+ff_hot (ff, 1.98 V, 105 C, low R and C).
 
-| row | limit | tt | ss_cold | ff_hot | status |
-|---|---|---|---|---|---|
-| conversion gain | at least 8 dB | 9.95 dB | 10.63 dB | 8.30 dB | met |
-| IIP3 | at least 0 dBm | 19.9 dBm | 13.0 dBm | 18.7 dBm | met |
-| IIP3, stretch | at least 6 dBm | 19.9 dBm | 13.0 dBm | 18.7 dBm | met |
-| IIP3 improvement by the auxiliary pair | at least 6 dB at tt | 8.9 dB | | | met |
-| IIP3 over 15 mismatch samples | at least 0 dBm | 15.9 to 25.0 dBm | 11.4 to 14.6 dBm | | met |
-| DSB noise figure estimate, stretch | at most 20 dB | 31.4 dB | 30.1 dB | 32.9 dB | missed |
-| WAKE peak in -60 dBm | at most 10% of VDD | 0.00001% | 0.00000% | 0.006% | met |
-| wake latency at -40 dBm | at most 0.5 us | 0.132 us | 0.165 us | 0.130 us | met |
-| bit errors after the step | 0 | 0 | 0 | 0 | met |
-| bit errors in the 8-bit pattern | 0 at tt | 0 | | | met |
-| composed threshold, mean and 3 sigma of 30 samples | -56 to -44 dBm | -53.0 to -47.4 dBm | -54.9 to -46.5 dBm | -49.1 to -45.6 dBm | met |
-| bias settling after a 10 us ramp | at most 20 us | 0.38 us | 2.42 us | 0.41 us | met |
-| supply current | at most 2.8 mA at tt | 2.06 mA | | | met |
-| CMFB loop phase margin | at least 60 deg | 79.1 deg | 79.5 deg | 79.7 deg | met |
-| model gain agreement | within 1 dB at tt | | | | not built |
-| test logic bench, reset, slack, violations | | | | | not built |
+| row | limit | tt | ss_cold | ff_hot | netlist | status |
+|---|---|---|---|---|---|---|
+| conversion gain | at least 8 dB | 10.09 dB | 10.71 dB | 8.49 dB | extracted core | met |
+| IIP3 | at least 0 dBm | 14.29 dBm | 10.66 dBm | 15.45 dBm | extracted core | met |
+| IIP3, stretch | at least 6 dBm | 14.29 dBm | 10.66 dBm | 15.45 dBm | extracted core | met |
+| core IIP3 (drawn core configuration) | at least 0 dBm | 14.14 dBm | 10.52 dBm | 15.23 dBm | extracted core | met |
+| IIP3 improvement by the auxiliary pair | at least 6 dB at tt, schematic | 4.03 dB extracted, 8.50 dB schematic (1) | | | both | open |
+| DSB noise figure estimate, stretch | at most 20 dB | 22.2 dB | 21.2 dB | 23.7 dB | extracted core (2) | missed |
+| wake latency at -40 dBm | at most 0.5 us | 0.102 us | 0.130 us | 0.101 us | extracted core | met |
+| WAKE peak in -60 dBm | at most 10% of VDD | 1e-5 % | 5e-8 % | 0.006 % | extracted core | met |
+| bit errors after the step, and in the 8-bit pattern | 0 | 0 | 0 | 0 | extracted core | met |
+| composed threshold, mean and 3 sigma of 30 samples | -56 to -44 dBm | -55.1 to -46.4 dBm | -57.8 to -44.9 dBm | -50.3 to -45.2 dBm | extracted core | missed at ss_cold |
+| supply current | at most 2.8 mA at tt | 2.07 mA | | | extracted core | met |
+| mixer headroom, least V_DS - V_DSAT | at least 50 mV | 108 mV | 90 mV | 81 mV | extracted core | met |
 
-The project's own rows, from the same run, hold the review cases:
+(1) The schematic figure is from `signoff sim signoff/aldwake.toml iip3_aux
+--corner tt --schematic` on the frozen core sizes. signoff holds the row on the
+extracted core, which loses most of the improvement, and the row is listed in
+`signoff/pending`.
+(2) An estimate from .noise with the quad in each static state, with the
+transfer taken at 915 MHz and the transconductor's flicker terms dropped.
 
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| comparator tail V_DS - V_DSAT | at least 50 mV | 544 mV | 407 mV | 653 mV |
-| comparator trip less I_TH*R_TH | within 1 mV at tt | 0.72 mV | | |
-| least mixer V_DS - V_DSAT over the two-tone run | at least 50 mV | 77.6 mV | 88.7 mV | 52.8 mV |
-| auxiliary V_GS less its replica's | within 2 mV | -0.08 mV | -0.005 mV | -0.38 mV |
-| trip less no-RF DET - DREF, least of 30 samples | at least 0 mV | 11.9 mV | 7.7 mV | 18.3 mV |
-| WAKE peak through the supply ramp, no RF | at most 10% of VDD | 0.07% | 0.09% | 0.57% |
-| I_REF in every transistor bench | at least 4 uA | 20.4 uA | 13.3 uA | 32.2 uA |
-| IF amplifier gain at 10 MHz | at least 29 dB | 32.6 dB | 29.9 dB | 34.2 dB |
-| bench source power into 100 ohm, less -40 dBm | within 0.1 dB at tt | -0.004 dB | | |
+The start-up, loop-stability, supply-step, strong-burst and mismatch rows are
+printed by the same run and listed with their open items in `signoff/pending`.
+`doc/crossings.rst` holds one run of the shortest block benches at the crossing
+corners, where conversion gain at ff_hot_low (1.62 V) is 7.90 dB.
 
 ## Use
 
-You need the machine's EDA tools (ngspice, the sky130A PDK under `$PDK_ROOT`)
-and `signoff`, the project's sign-off command. Only a run whose last line is
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is listed in `signoff/pending`.
+You need the machine's EDA tools (ngspice, Magic, netgen and KLayout, the
+sky130A PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`.
 
 To see the whole chain follow an 8-bit wake pattern at typical, with each bit's
 decision and a plot in `build/typ_pattern.png`:
 
     make typ RF=-40dBm
 
-To run the tests (unit tests of the measurement code, then `signoff run` on
-every configuration in `signoff/`):
+To run the tests (unit tests of the measurement code, the drawn core, then
+`signoff run` on every configuration in `signoff/`):
 
     make test
 
+`make layout` draws the mixer core into `build/layout/` from
+`layout/aldwake_mixer_core.tcl`, and `make extract` extracts it and runs
+`signoff run signoff/aldwake_core.toml` (DRC, LVS and the core's IIP3 row on
+the extracted netlist). `make layout-plot` redraws `doc/aldwake_mixer_core_layout.png`.
+
 `make corners` runs every bench at every corner with the mismatch samples.
-`make layout extract`, `make model` and `make testmode` stop with a message,
-because those parts are not built yet.
+`make crossings` runs the shortest block benches at the crossing corners
+(`doc/crossings.rst` holds a recorded run). `make vaux-sweep` sweeps the
+auxiliary gate bias (recorded in `doc/vaux_sweep.rst`), and `make wake-worst`
+runs the wake bench on the worst no-RF mismatch sample. `make model` and
+`make testmode` stop with a message, because those parts are not built yet.
 
 ## Files
 
 | path | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the levels above (`aldwake_mixer`, `aldwake_top`) |
-| `benches/` | ngspice testbenches, one a figure group, and the bench sources |
-| `scripts/` | the composed threshold and the pattern plot |
-| `signoff/` | the sign-off configuration, the specification's limits and the open items |
-| `doc/` | design review cases and design failures |
-| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
+| `layout/` | the Magic script that draws the mixer core |
+| `benches/` | ngspice testbenches, one a figure group, the bench sources and the crossing corners |
+| `scripts/` | the composed threshold, the noise estimate, the bias loop bench, the sweeps and the plots |
+| `signoff/` | the sign-off configurations, the specification's limits and the open items |
+| `doc/` | design review cases, design failures, recorded sweeps and the layout plot |
+| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
