@@ -40,7 +40,7 @@ ff_hot (ff, 1.98 V, 105 C, low R and C).
 | wake latency at -40 dBm | at most 0.5 us | 0.102 us | 0.130 us | 0.101 us | extracted core | met |
 | WAKE peak in -60 dBm | at most 10% of VDD | 1e-5 % | 5e-8 % | 0.006 % | extracted core | met |
 | bit errors after the step, and in the 8-bit pattern | 0 | 0 | 0 | 0 | extracted core | met |
-| composed threshold, mean and 3 sigma of 30 samples | -56 to -44 dBm | -55.1 to -46.4 dBm | -57.8 to -44.9 dBm | -50.3 to -45.2 dBm | extracted core | missed at ss_cold |
+| composed threshold, mean and 3 sigma of 30 samples | -56 to -44 dBm | -55.1 to -46.4 dBm | -58.0 to -44.9 dBm | -50.3 to -45.2 dBm | extracted core | missed at ss_cold |
 | supply current | at most 2.8 mA at tt | 2.07 mA | | | extracted core | met |
 | mixer headroom, least V_DS - V_DSAT | at least 50 mV | 108 mV | 90 mV | 81 mV | extracted core | met |
 
