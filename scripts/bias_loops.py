@@ -1,15 +1,14 @@
 #!/usr/bin/env python3
 # Bias loop phase margins
-import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from spice_deck import SimulationError, read_figures, run_ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "bias_loops.sp"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # Each loop is opened at one device's gate: (name, device, net the gate sits on,
 # deck node that carries that net)
@@ -21,8 +20,7 @@ LOOPS = [
 GATE = 2
 
 
-class LoopError(Exception):
-    pass
+LoopError = SimulationError
 
 
 def bias_cell(netlist):
@@ -67,21 +65,6 @@ def open_loop(cell, device, net):
     return "\n".join(out) + "\n"
 
 
-def read_figures(text, names):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise LoopError(f"figure {match.group(1)} is not finite")
-            found[match.group(1)] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise LoopError("missing figures: " + ", ".join(missing))
-    return found
-
-
 def run_loop(name, device, net, node, header, netlist, workdir):
     cell = workdir / f"bias_open_{name}.spice"
     cell.write_text(open_loop(bias_cell(netlist), device, net))
@@ -90,17 +73,7 @@ def run_loop(name, device, net, node, header, netlist, workdir):
     title, _, rest = body.partition("\n")
     deck = workdir / f"bias_loop_{name}.sp"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n.include {cell}\n{rest}")
-    log = workdir / f"bias_loop_{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
-                                cwd=workdir, check=False)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise LoopError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "no such vector" in lowered:
-            raise LoopError(f"{deck.name}: {line.strip()}")
+    text = run_ngspice(deck, workdir)
     figures = read_figures(text, ["iref_ua", "dc_loop_gain_db", "dc_loop_phase_deg",
                                   "unity_gain_mhz", "phase_margin_deg"])
     # Reject a loop whose return ratio is not negative feedback at DC

@@ -2,20 +2,16 @@
 # Composed wake threshold
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
+
+from spice_deck import SimulationError, read_figures, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 SOURCE_OHMS = 200.0
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-class ThresholdError(Exception):
-    pass
+ThresholdError = SimulationError
 
 
 def emf_to_dbm(emf_volts):
@@ -26,29 +22,6 @@ def emf_to_dbm(emf_volts):
 
 def dbm_to_emf(dbm):
     return math.sqrt(SOURCE_OHMS * 1e-3 * 10.0 ** (dbm / 10.0))
-
-
-def read_figures(text, names):
-    """Take each named figure exactly once from simulator output."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, raw = match.groups()
-        if name in found:
-            raise ThresholdError(f"figure {name} printed twice")
-        try:
-            value = float(raw)
-        except ValueError:
-            raise ThresholdError(f"figure {name} is not a number: {raw!r}") from None
-        if not math.isfinite(value):
-            raise ThresholdError(f"figure {name} is not finite: {raw!r}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ThresholdError("missing figures: " + ", ".join(missing))
-    return found
 
 
 def read_transfer(text, count):
@@ -98,18 +71,7 @@ def run_deck(path, header, netlist, workdir):
     title, _, rest = body.partition("\n")
     deck = workdir / f"threshold_{name}.sp"
     deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{rest}")
-    log = workdir / f"threshold_{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
-                                cwd=workdir, check=False)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise ThresholdError(f"ngspice exited {result.returncode} on {deck.name}; see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if lowered.startswith("error") or "fatal" in lowered or "no such vector" in lowered:
-            raise ThresholdError(f"{deck.name}: {line.strip()}")
-    return text
+    return run_ngspice(deck, workdir)
 
 
 def main():
