@@ -1,4 +1,5 @@
 # aldwake
+SHELL := /bin/bash
 SIGNOFF ?= signoff
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -60,8 +61,14 @@ unit: $(PYTHON)
 signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	$(SIGNOFF) run $(CORE_CONFIG)
-	$(SIGNOFF) run $(CONFIG)
+	mkdir -p build
+	@echo "Running the drawn core's configuration beside the main one, log in build/signoff_core.log"
+	$(SIGNOFF) run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff_main.log; main=$${PIPESTATUS[0]}; \
+	wait $$core; core_status=$$?; \
+	echo "Drawn core configuration ($(CORE_CONFIG)):"; cat build/signoff_core.log; \
+	echo "Main configuration ($(CONFIG)):"; tail -n 1 build/signoff_main.log; \
+	test $$core_status -eq 0 && test $$main -eq 0
 
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

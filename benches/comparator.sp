@@ -25,7 +25,7 @@ Cwake2 wake2 0 1p
 
 .option num_threads=1
 .control
-save vdd det1 det2 dref2 wake2 xcomparator2.refg
+save vdd det1 ramp det2 dref2 wake2 xcomparator2.refg
 
 * Check both bias blocks started
 op
@@ -64,7 +64,11 @@ let step = v(dref2) + 0.06
 alter @vramp[pwl] = [ 0 $&base 1u $&base 21u $&top 41u $&base 42u $&rest 44u $&rest 44.001u $&step 45u $&step ]
 tran 5n 45u 0 5n
 let half = v(vdd)[0] / 2
-let over = v(det2) - v(dref2)
+
+* Read the input at the ramp source
+* The pair's tail moves as the output flips and kicks DET through the input
+* devices' gate capacitance, which is after the decision and not part of it.
+let over = v(ramp) - v(dref2)
 
 * Take the threshold from the voltage across R_TH
 let across = v(xcomparator2.refg) - v(dref2)

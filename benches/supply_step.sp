@@ -23,7 +23,9 @@ save vdd wake xtop.det xtop.dref xtop.xcomparator.refg
 op
 let iref = 1e6 * @m.xtop.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref"
-tran 1n 3u 0 20p
+* Limit the step to 40 ps, 27 points an LO period
+* A 20 ps limit moved the excursion at tt by 0.02 mV in 1.6 times the run time.
+tran 1n 3u 0 40p
 let supply = v(vdd)[0]
 
 * Take the rest level and the threshold before the step

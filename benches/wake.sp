@@ -22,7 +22,10 @@ save wake env vdd
 op
 let iref = 1e6 * @m.xtop.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref"
-tran 1n 5.6u 0 20p
+* Limit the step to 40 ps, 27 points an LO period
+* On the wake testbench a 20 ps limit gave the same latency and bits at tt and
+* ss_cold in twice the time.
+tran 1n 5.6u 0 40p
 let half = v(vdd)[0] / 2
 let supply = v(vdd)[0]
 

@@ -22,7 +22,10 @@ echo "iref_ua = $&iref"
 * Take the detector offset at the operating point
 let offset_mv = 1e3 * (v(xtop.det) - v(xtop.dref))
 echo "op_det_mv = $&offset_mv"
-tran 1n 0.6u 0 20p
+* Limit the step to 40 ps, 27 points an LO period
+* On the wake testbench a 20 ps limit gave the same latency and bits at tt and
+* ss_cold in twice the time.
+tran 1n 0.6u 0 40p
 let supply = v(vdd)[0]
 let quiet_peak = -1
 meas tran quiet_peak MAX v(wake) from=0 to=0.6u

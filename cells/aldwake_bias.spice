@@ -6,9 +6,9 @@
 * at ss_cold and would leave XMN2 in triode.
 XMN1 NG NG VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two 4/2 units, I_REF 20 uA
 XMN2 PG NG NB VSS sky130_fd_pr__nfet_01v8 l=2 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ ratio 4
-XRREF NB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3.6 $ R_B near 5.2 kohm sets I_REF
-XMP1 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four 2/1 fingers of 5 uA
-XMP2 NG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ mirrors I_REF into XMN1
+XRREF NB VSS VSS sky130_fd_pr__res_high_po w=1.41 l=17.85 $ R_B sets I_REF, wide for matching
+XMP1 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ four 8/4 fingers of 5 uA, for matching
+XMP2 NG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ mirrors I_REF into XMN1
 
 * Start the loop from zero
 XMS1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up near 1 uA
@@ -19,15 +19,18 @@ XMS3 PG SU NG VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 p
 XCSU VDD SU sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, outruns the leakage on a 10 us ramp
 
 * Flag the bias as up
-* Hold BGOOD low for about 10 us after the loop starts, so that it rises
-* after a 10 us supply ramp even at ff_hot, where I_REF comes up earliest and
-* is largest. The detector swings above its reference while the bias settles,
-* and the comparator's output stage is not yet decided while VDD still ramps.
-* With a 3.5 us delay one mismatch sample at ff_hot pulsed WAKE to 61% of VDD.
+* Hold BGOOD low for about 10 us after the loop starts and the comparator
+* has headroom, so that it rises after a 10 us supply ramp even at ff_hot,
+* where I_REF comes up earliest and is largest. The detector swings above its
+* reference while the bias settles, and the comparator's output stage is not
+* yet decided while VDD still ramps. With a 3.5 us delay one mismatch sample
+* at ff_hot pulsed WAKE to 61% of VDD.
 * SU discharges the delay capacitor whenever I_REF is below about 10% of its
-* expected value, where XMS2, at half of I_REF, loses to XMS1.
-XMD1 DLY PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=12 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ near 0.08 uA into XCDLY
+* expected value, where XMS2, at half of I_REF, loses to XMS1. HS discharges
+* it while the comparator's input pair is short of headroom.
+XMD1 DLY PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=15 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ near 0.08 uA into XCDLY
 XMD2 DLY SU VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD3 DLY HS VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCDLY DLY VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF for the delay
 XMB1 BGN DLY VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB2 BGN DLY VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,8 +39,23 @@ XMB2 BGN DLY VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.29
 XMB3 BGOOD BGN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB4 BGOOD BGN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Sense the comparator's headroom
+* A time alone does not cover a slow supply ramp. Below about 1.2 V at ff_hot
+* the comparator's input devices sit in triode under DET, which follows two
+* thirds of VDD, so the comparator does not decide and WAKE followed VDD once
+* BGOOD rose. XHF and XHP copy DET and the comparator's tail at the same
+* current densities, and HS stays high until the tail replica clears the
+* comparator's load V_GS by about 0.14 V. The worst ff_hot sample decides
+* once that drop reaches 0.08 V, near VDD = 1.1 V, and HS falls near 1.35 V.
+XHF VDD VDCM HD VSS sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ detector follower density
+XHS HD NG VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit, 2.5 uA
+XHP VSS HD HT HT sky130_fd_pr__pfet_01v8_lvt l=4 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ half of a comparator input device
+XHT HT PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 2.5 uA finger
+XHN HS HT VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the load's current density
+XHL HS PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 2.5 uA finger
+
 * Make the falling current
-XPF0 FD PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 5 uA finger
+XPF0 FD PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one 5 uA finger
 XMF1 FD FG VSS VSS sky130_fd_pr__nfet_01v8_lvt l=1 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ weak inversion for headroom
 XMF2 PF FD FG VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ follower onto R_F
 XRF FG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=23 $ R_F near 22 kohm sets I_FALL near 20 uA
@@ -52,7 +70,7 @@ XPF PF PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=16 nf=4 ad=2.32 as=3.48 pd=1
 * sits at the crossing, and VGM is taken from their drain. A diode-connected
 * replica would run at a V_DS of 0.8 V and set the core 15% low.
 * Finger counts of XPMR and XPMF set the main current and its I_REF share.
-XPMR VGM PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=32 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ I_REF share, 16 fingers
+XPMR VGM PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=128 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22 $ I_REF share, 16 fingers
 XPMF VGM PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=256 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14 $ I_FALL share, 64 fingers
 XQR1 VGM VLOB DR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ one quad device
 XQR2 VGM VLOB DR VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ and its partner at the crossing
@@ -70,13 +88,16 @@ XRB2 TAP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.364
 * short device's threshold moves with V_DS by more than the null allows.
 * Finger counts of XPAR and XPAF set the auxiliary current and its mix,
 * which is the knob that holds the gm3 null over temperature.
-XPAR VAUX PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_REF share, one 2.5 uA finger
+* XPAR is wider than the 8/4 unit to hold the auxiliary current where the
+* null was set.
+XPAR VAUX PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ I_REF share, 3.1 uA
 XPAF VAUX PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ I_FALL share, three 2.5 uA fingers
 XQA VAUX VLOB DA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quad current density at 10 uA
 XMA DA VAUX TAP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ one auxiliary device
 
 * Replicate the quad at crossing
-XPQR VLOB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ main mix over 8
+* XPQR is wider than the unit, likewise, to hold VLOB.
+XPQR VLOB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=19 nf=2 ad=2.755 as=5.51 pd=19.58 ps=39.16 $ main mix over 8, 11.8 uA
 XPQF VLOB PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XMQ VLOB VLOB QS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter of one quad device
 XRQ QS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=29.6 $ 7 kohm, 0.35 V drain target
@@ -113,6 +134,9 @@ CwFG FG VSS 2f
 CwSU SU VSS 2f
 CwDLY DLY VSS 2f
 CwBGN BGN VSS 2f
+CwHD HD VSS 2f
+CwHT HT VSS 2f
+CwHS HS VSS 2f
 CwMS MS VSS 3f
 CwSA SA VSS 2f
 CwDR DR VSS 3f

@@ -9,17 +9,24 @@ XPT TAIL IB_CMP VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=10 nf=1 ad=2.9 as=2.9 
 XM1 X DET TAIL TAIL sky130_fd_pr__pfet_01v8_lvt l=4 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ low V_DSAT and offset near 1 mV
 XM2 Y REFG TAIL TAIL sky130_fd_pr__pfet_01v8_lvt l=4 w=40 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
-* Load with hysteresis
-XM3 X X VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low V_GS leaves the pair in saturation
-XM4 Y Y VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM5 X Y VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=8.5 nf=1 ad=2.465 as=2.465 pd=17.58 ps=17.58 $ 6 % over XM4, about 6 mV of hysteresis
-* XM6 is 1 % wider than XM3. The pair's drains sit 0.5 V apart while WAKE is
-* low, and this cancels the offset that makes, so a rising DET trips at the
-* threshold itself and the hysteresis lies below it.
-XM6 Y X VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=8.1 nf=1 ad=2.349 as=2.349 pd=16.78 ps=16.78
+* Load with a mirror
+* A mirror rather than a cross-coupled load, because a latch driven hard by a
+* strong burst leaves X at VSS, and climbing back from there delayed the
+* release by about 150 ns. The diode side only drifts down in subthreshold.
+XM3 X X VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ low V_GS leaves the pair in saturation
+XM4 Y X VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+
+* Add hysteresis while WAKE is high
+* The extra current into Y holds WAKE until the pair is unbalanced by as much,
+* which puts the falling trip about 5 mV below the rising one. The switch sits
+* on the drain side, because a source-side switch kicked IB_CMP through the
+* source's gate capacitance and glitched WAKE. Keep it a pfet_01v8, because an
+* lvt or short switch leaks at ff_hot and pulls the rising trip down by 1 to 2 mV.
+XPH HD IB_CMP VDD VDD sky130_fd_pr__pfet_01v8_lvt l=8 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ near 0.8 uA, 8% of the tail
+XPHS Y NW HD VDD sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while NW is low
 
 * Convert to a rail level
-XM7 Z X VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter copies keep X and Y light
+XM7 Z X VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small copies keep X and Y light
 XM8 P Y VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM9 P P VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM10 Z P VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -32,9 +39,9 @@ XPA2 NW BGOOD VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.2
 
 * Drive WAKE
 XNO WAKE NW VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ edges of a few ns into 1 pF
-* Keep XPO a pfet_01v8, because an lvt device leaks WAKE up to 18% of VDD
-* early in the supply ramp at ff_hot, while BGOOD is still low.
-XPO WAKE NW VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Keep XPO a long pfet_01v8, because near VDD = 0.28 V at ff_hot an lvt or
+* minimum-length device leaks more than XNO sinks and lifts WAKE to 10% of VDD.
+XPO WAKE NW VDD VDD sky130_fd_pr__pfet_01v8 l=0.3 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ still a few ns into 1 pF
 
 * Set the threshold
 * I_TH is sourced into TH and sunk from DREF by matched mirrors, so the
@@ -63,4 +70,5 @@ Cw6 NW VSS 2f
 Cw7 REFG VSS 3f
 Cw8 WAKE VSS 5f
 Cw9 TH VSS 3f
+Cw10 HD VSS 1f
 .ends

@@ -7,10 +7,15 @@ XPM NREF IB_IF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=10 nf=1 ad=2.9 as=2.9 p
 XND NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger of every tail
 
 * Couple the inputs
-XC1P INP G1P sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF with 100 kohm, corner near 0.8 MHz
+* Give every link a 1 us time constant. A burst that stops abruptly leaves
+* each link charged by about A/(2*pi*f*RC) of its swing, and the later stages
+* amplify that step into a false envelope. With 0.2 to 0.5 us links it
+* outlasted a zero bit after a -10 dBm burst. The detector's shorter link
+* passes only the slope of the slow remainder.
+XC1P INP G1P sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF with 500 kohm, corner near 0.16 MHz
 XC1N INN G1N sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XR1P G1P VIFCM VSS sky130_fd_pr__res_high_po w=0.35 l=105 $ 100 kohm
-XR1N G1N VIFCM VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XR1P G1P VIFCM VSS sky130_fd_pr__res_high_po w=0.35 l=536 $ 500 kohm
+XR1N G1N VIFCM VSS sky130_fd_pr__res_high_po w=0.35 l=536
 
 * Buffer in the degenerated first stage
 * Keep this stage linear up to two -20 dBm tones (0.27 V peak differential),
@@ -28,12 +33,11 @@ XL1N VDD O1N VSS sky130_fd_pr__res_high_po w=1.41 l=24
 
 * Couple the second stage
 * Keep every link AC-coupled, because a stage's offset would otherwise reach
-* the detector amplified and be rectified into a false wake. The links use
-* 250 kohm, so the three high-pass corners stack to about 0.8 MHz.
-XC2P O1P G2P sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF with 250 kohm, corner near 0.3 MHz
+* the detector amplified and be rectified into a false wake.
+XC2P O1P G2P sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF with 500 kohm
 XC2N O1N G2N sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XR2P G2P VIFCM VSS sky130_fd_pr__res_high_po w=0.35 l=263 $ 250 kohm
-XR2N G2N VIFCM VSS sky130_fd_pr__res_high_po w=0.35 l=263
+XR2P G2P VIFCM VSS sky130_fd_pr__res_high_po w=0.35 l=536 $ 500 kohm
+XR2N G2N VIFCM VSS sky130_fd_pr__res_high_po w=0.35 l=536
 
 * Amplify in the second stage
 XT2 S2 NREF VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 8 units, 80 uA
@@ -45,8 +49,8 @@ XL2N VDD O2N VSS sky130_fd_pr__res_high_po w=0.69 l=11
 * Couple the output stage
 XC3P O2P G3P sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XC3N O2N G3N sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XR3P G3P VIFCM VSS sky130_fd_pr__res_high_po w=0.35 l=263
-XR3N G3N VIFCM VSS sky130_fd_pr__res_high_po w=0.35 l=263
+XR3P G3P VIFCM VSS sky130_fd_pr__res_high_po w=0.35 l=536
+XR3N G3N VIFCM VSS sky130_fd_pr__res_high_po w=0.35 l=536
 
 * Drive the detector
 XT3 S3 NREF VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=80 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38 $ 20 units, 200 uA

@@ -7,9 +7,14 @@ Only the figure lines and the row verdicts are kept. The corners are ss_cold_hig
 -40 C, high R and C), ff_hot_low (ff, 1.62 V, 105 C, low R and C), ss_low_rc (ss, 1.62 V,
 -40 C, low R and C) and ff_high_rc (ff, 1.98 V, 105 C, high R and C).
 
-Two rows miss here. Conversion gain is 7.90 dB at ff_hot_low, below 8 dB, and the
-comparator's trip error is -2.69 mV at ff_hot_low (a row the specification holds at tt
-only). Both are listed in ``signoff/pending`` as open crossing cases.
+Two rows missed in this run. Conversion gain was 7.90 dB at ff_hot_low, below 8 dB, and
+the comparator's trip error was -2.69 mV at ff_hot_low (a row the specification holds at tt
+only). Both were rerun at ff_hot_low alone after the IF links became 1 us and the comparator
+got a mirror load (``signoff sim benches/crossings/aldwake_crossings.toml BENCH --corner
+ff_hot_low --samples 0``): conversion gain 8.05 dB, trip error -0.53 mV with 5.8 mV of
+hysteresis. The comparator's trip error came from its latch load's built-in offset. The
+whole ``make crossings`` run has not been repeated on the current cells, and the output below
+is from the earlier cells.
 
 ::
 

@@ -125,8 +125,9 @@ specification's limits, and runs in ``make test`` at the corners it lists.
      - minor
      - Budget recomputed, with a falling share in I_TH as the knob.
      - ``wake_threshold`` at tt, ss_cold and ff_hot. ``make crossings`` ran once
-       (recorded in ``doc/crossings.rst``). It misses conversion gain at
-       ff_hot_low (7.90 dB), which is listed as open.
+       (recorded in ``doc/crossings.rst``). It missed conversion gain
+       (7.90 dB) and the comparator's trip at ff_hot_low, and both were met
+       in a rerun at that corner after the FR6 changes (8.05 dB, -0.53 mV).
    * - DR14
      - G_m is nearer 1.85 mS, so the gain margin at the worst corner is
        1 to 1.5 dB.
@@ -181,12 +182,14 @@ sweep for the datasheet, is not built yet.
        either sign at power-up was never tried.
      - serious
      - With 30 samples one ff_hot sample pulsed WAKE to 61% of VDD, because
-       BGOOD rose mid-ramp. BGOOD's delay is now about 10 us, past the
-       10 us ramp at every corner. Fixed for the 10 us ramp. A 500 us ramp
-       still raises WAKE on that sample, which is listed as open
-       (``slow_ramp_wake``).
-     - ``wake_low_at_startup`` with 30 samples at every corner, and the
-       planted dead start-up caught by ``bias_startup``.
+       BGOOD rose mid-ramp. BGOOD's delay is now about 10 us, and it
+       starts only once a replica of the comparator's headroom shows that
+       the comparator can decide (near 1.4 V at ff_hot), so slow ramps are
+       covered too. The comparator's output pull-up is longer, because it
+       leaked WAKE to 10% of VDD near VDD = 0.28 V at ff_hot. Fixed.
+     - ``wake_low_at_startup`` (10 us ramp) and ``slow_ramp_wake`` with
+       ``bgood_supply_level`` (500 us ramp), each with 30 samples at every
+       corner, and the planted dead start-up caught by ``bias_startup``.
    * - FR3
      - The two-tone IIP3 moved by several dB with reltol, step and record.
      - minor
@@ -200,18 +203,21 @@ sweep for the datasheet, is not built yet.
      - minor
      - Main devices of 40/0.15 and sense resistors of 3.33 kohm. Fixed, with
        8.49 dB at ff_hot on the extracted core, 0.49 dB over the limit. At
-       the crossing ff_hot_low (1.62 V) it is 7.90 dB, which is listed.
+       the crossing ff_hot_low (1.62 V) it was 7.90 dB, and 8.05 dB once the
+       IF links were lengthened for FR6, which load the mixer less.
      - ``conversion_gain`` on the extracted core at every corner.
    * - FR6
      - At -10 dBm every zero after a one read as one.
      - serious
-     - The cause is found (the AC links keep a residual of the burst that
-       the detector rectifies). Longer links cured it but broke the
-       threshold testbench under mismatch, so they were taken out. Still
-       open.
+     - The AC links kept a residual of the burst that the detector
+       rectified, and the comparator's latch load, driven hard, was slow to
+       recover. Every IF link is now 1 us, the comparator has a mirror load
+       with a switched hysteresis current, and the threshold testbench
+       composes the threshold at the IF amplifier's input, so the mixer's
+       offset step when the LO starts no longer saturates its gain window.
+       Fixed.
      - ``wake_strong_burst`` (isolated ones and zeros at -10 dBm, every
-       corner) fails at tt and ss_cold with 3 bit errors and is listed in
-       ``signoff/pending``.
+       corner, release time printed) and ``make typ RF=-10dBm``.
    * - FR7
      - The bias block's inner loops had no stability figure.
      - minor

@@ -53,14 +53,28 @@ WAKE pulse at ff_hot with one offset sample
    (XMD1 at l = 12), so BGOOD rises after the 10 us ramp at every corner (10.1
    to 11.9 us at ff_hot, 23 to 35 us at ss_cold).
 
-False wake on a slow supply ramp (not fixed)
+False wake on a slow supply ramp
    The BGOOD delay is a time, so it covers the 10 us ramp of the start-up
-   testbench but not a slower one. With a 500 us ramp, the same ff_hot sample
-   raises BGOOD at 0.65 V, and WAKE follows VDD from 0.65 to 1.25 V, because
-   the comparator's input pair has no headroom until DET, at two thirds of VDD
-   less a follower's V_GS, has risen far enough. The fix needs a supply
-   condition in BGOOD that tracks the comparator's headroom, or a comparator
-   output that rests low while its pair is starved, and is still open.
+   testbench but not a slower one. On a 500 us ramp BGOOD rose near 0.6 V,
+   while the comparator's input devices still sat in triode under DET (about
+   30 mV across them at 0.79 V), and WAKE followed VDD up to about 1.19 V on
+   12 of 30 samples at ff_hot and one at tt. A replica of the comparator's
+   headroom (a detector follower, half an input device and a load at twice
+   its current density) now discharges the delay capacitor until the tail
+   clears the load's V_GS, so the delay starts near 1.36 to 1.41 V at ff_hot
+   and 0.99 to 1.06 V at ss_cold. The first sizing of that replica (XHN at
+   l = 4 w = 1, for a 0.2 V margin) raised BGOOD only at 1.78
+   to 1.89 V at ff_hot, too near the 1.88 V that the supply step reaches, so
+   XHN is l = 2 w = 2. The slow-ramp testbench and its rows were added with
+   the fix.
+
+WAKE leak through the output pull-up at ff_hot
+   Near VDD = 0.28 V at ff_hot, before any bias runs, the comparator's output
+   pull-up (pfet_01v8, l = 0.15) leaks about 4 nA at V_SG = 0, more than the
+   pull-down conducts with 0.24 V on its gate, and WAKE reached 6.9 to 10.1%
+   of VDD on the 500 us ramp (10.9% at ff_hot_low). BGOOD plays no part in
+   this. A pull-up at l = 0.3 gave 0.030 to 0.039% on all 30 ff_hot samples in
+   a copy.
 
 IF amplifier, detector and comparator
 -------------------------------------
@@ -115,7 +129,7 @@ WAKE held through the zero after a strong burst
    and the detector rectified that step. DET then discharged from about
    0.2 V through an RC near 130 ns, which the comparator's input pair
    lengthens. The detector filter resistor is now 25 kohm, which shortens the
-   discharge by about 0.2 us. This failure is not fixed yet.
+   discharge by about 0.2 us, which was not enough.
 
    Links of 1 us at the input and 2.5 us between the stages brought the
    release to 0.52 us at tt and 0.61 us at ss_cold, but they were taken out
@@ -124,6 +138,53 @@ WAKE held through the zero after a strong burst
    several microseconds. The IF amplifier saturated through the threshold
    bench's gain window (chain gain down to 28.8 dB). The same step at
    power-up could outlast BGOOD's delay, which was not simulated.
+
+   Fixed with three changes. Every IF link is now 2 pF with 500 kohm (1 us),
+   so the charge left after an abrupt end is small. The comparator's
+   cross-coupled load, which a strong burst drove hard enough to leave X at
+   VSS and add about 160 ns to the release, is now a mirror, with the
+   hysteresis as a switched current of about 0.8 uA into the other side
+   while WAKE is high. The threshold testbench now composes the threshold at
+   the IF amplifier's input, because the mixer's output offset step when the
+   LO starts would hold the IF amplifier saturated through the gain window.
+   The strong-burst testbench then read no bit errors, with the release 0.43,
+   0.49 and 0.35 us after the last burst at tt, ss_cold and ff_hot, and the
+   8-bit pattern at -10 and -40 dBm at tt was clean (``signoff sim`` at one
+   corner, /tmp/aldwake_runs/h1, burst2, burst3, pattern_m10 and pattern_m40).
+
+Glitch on WAKE at the trip
+   The first switched hysteresis current had its switch on the source side,
+   and switching it kicked IB_CMP through the current source's gate
+   capacitance, which glitched WAKE. The switch is on the drain side.
+
+Rising trip 2.3 mV low at ff_hot
+   A short pfet_01v8_lvt hysteresis switch leaked about 0.2 uA into Y at
+   ff_hot. The switch is a pfet_01v8 with l = 1.
+
+Comparator trip read after the decision
+   The comparator testbench read the trip at DET, which the pair's tail
+   kicks by about 3.6 mV through the input gate capacitance once the output
+   flips. The trip is read at the ramp source.
+
+Threshold spread set by the reference current
+   At ss_cold the threshold's sigma over 30 samples was 2.2 dB, and after
+   the changes above 1.78 dB (3 sigma low edge -56.92 dBm against -56). The
+   FR1 filters are not the cause. I_REF itself varies by 10.6% sigma at
+   ss_cold, mostly from the beta multiplier's pfet_01v8_lvt mirror (8/1,
+   about 3.8 mV sigma of V_T each), then R_B, and the IF amplifier's gain
+   follows about I^1.7 there, because its later stages sit near weak
+   inversion. The reference mirror and every mirror of PG now use one 8/4
+   unit (the same W/L and current density a finger as the old 2/1, with 16
+   times the gate area), and R_B is w = 1.41 l = 17.85. Because the longer
+   unit runs at its nominal ratio where the l = 1 copies ran 15 to 29% high,
+   the auxiliary and quad replica sources were widened to hold VAUX and VLOB
+   within 1 mV, and the BGOOD delay device was lengthened to l = 15 to hold
+   its current. I_REF's sigma fell to 3.2% at ss_cold, and the threshold's
+   3 sigma window to -54.59 to -48.63 dBm at ss_cold, -52.96 to -48.62 dBm at
+   tt and -49.02 to -46.59 dBm at ff_hot (``signoff sim`` with 30 samples in
+   a copy of the working tree, /tmp/aldwake_runs/h5, thr_ss and thr_tt_ff).
+   Start-up settling doubled (3.8, 6.7 and 2.4 us), from the larger gate
+   capacitance on PG, and stays inside 20 us.
 
 Mixer
 -----
@@ -188,6 +249,15 @@ IIP3 moved by the simulator settings
    less (tt, ss_cold and ff_hot). A run takes about 105 s at tt instead of
    30 to 45 s. The study ran on the schematic of the first cut with
    ``signoff sim`` at one corner per deck variant.
+
+   The record was later shortened to one 5 MHz period to save CI time. On
+   the extracted core of commit d54078e, a 200 ns record after the same
+   400 ns of settling gave 14.24, 10.64 and 15.42 dBm at tt, ss_cold and
+   ff_hot against 14.29, 10.66 and 15.45 dBm, and moved each side's figure by
+   0.2 dB or less. Shortening the settling to 200 ns as well moved the lower
+   side at tt by 0.6 dB, so the settling stays at 400 ns. The runs are
+   ``signoff sim`` of the two deck variants in a clone of that commit, in
+   /tmp/aldwake_runs/me/study_rec, study_rec_c and study_rec_c2 (not kept).
 
 Noise estimate dominated by the transconductor's flicker noise
    The static-state estimate took its transfer at the 10 MHz IF, where the
@@ -266,3 +336,45 @@ Vias written without a cut
    metals but no cut. DRC cannot see a missing cut, and with one size set LVS
    found both sense resistors open at their IF ends. The script snaps every
    via centre to the grid before it draws the via.
+
+Auxiliary improvement lost in the drawn core
+   With the core extracted, the auxiliary pair's IIP3 improvement at tt
+   fell from 8.50 dB on the schematic to about 4 dB. The replica's tap
+   voltage, its current and the resistor values all match the drawn core,
+   and a VAUX sweep on the extracted core is flat (13.0 to 14.5 dBm from
+   -50 to +20 mV), so no bias setting recovers it. Removing extracted
+   capacitors one group at a time showed the cause: about 47 fF of wiring on
+   each quad source node (DP, DN). Without those capacitors the extracted
+   core gives 8.70 dB, and 25 fF on each in the schematic costs 2.7 dB. That
+   capacitance lets the switching quad add its own third-order product,
+   which the auxiliary pair cannot null. Most of it lies in the rows, not
+   the spines (auxiliary 9.4, main 18.0 and quad 18.1 fF on DP), and the
+   largest single part is the generator's first metal on both contact bars
+   of every finger, 0.21 um apart over 4.9 um (0.8 fF a finger).
+
+   A first attempt, in a copy of the layout script, drew the DP and DN bars
+   in local interconnect only, with a contact pad under their own track, and
+   narrowed their tracks to 0.4 um. DP and DN fell to 28.6 and 27.3 fF, the
+   drawn core's own sign-off passed, and conversion gain at ff_hot rose to
+   8.61 dB, but the improvement rose only to 4.90 dB at tt (mismatch samples
+   1 to 3: 5.31, 5.48 and 3.20 dB). The bars then carry their current
+   through local interconnect, which the capacitance-only extraction does
+   not see, so the attempt was not taken into the product. The next step is
+   to move the DP and DN tracks to third metal in the main and quad rows,
+   with their spines on fourth metal. The runs are ``signoff run
+   signoff/aldwake_core.toml`` and ``signoff sim`` of iip3_aux and conv_gain
+   in a clone of the working tree, in /tmp/aldwake_runs/h2 and h4 (not kept).
+
+Testbenches
+-----------
+
+Whole-chain testbenches slower than needed
+   The whole-chain transients ran at a 20 ps step limit, 55 points an LO
+   period, and the wake testbench took about 7.5 minutes a corner. With a
+   40 ps limit it gave the same latency (0.10197 and 0.12972 us), the same
+   five bit levels and the same quiet peak to three digits at tt and
+   ss_cold, in half the time. On the whole-chain supply-step testbench at tt
+   it moved the largest DET - DREF excursion from 2.388 to 2.370 mV. The
+   wake, pattern, quiet-wake and supply-step testbenches use 40 ps. The runs
+   are ``signoff sim`` of both deck variants in a clone of commit d54078e, in
+   /tmp/aldwake_runs/me/study_step and study_step2 (not kept).

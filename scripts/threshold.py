@@ -32,7 +32,7 @@ def read_transfer(text, count):
 
 
 def trip_amplitude(points, trip_mv):
-    """Detector input amplitude at which DET - DREF first reaches the trip level.
+    """IF input amplitude at which DET - DREF first reaches the trip level.
 
     points are (amplitude, DET - DREF) pairs in any order. The crossing is
     interpolated on log amplitude, where the detector law is close to straight.
@@ -54,9 +54,9 @@ def trip_amplitude(points, trip_mv):
 def compose(gain, points, trip_mv, quiet_mv):
     """Input-referred threshold in dBm and the no-signal margin in mV.
 
-    gain is the detector input amplitude per volt of source EMF, points the
-    detector transfer, trip_mv the comparator trip (DET - DREF) and quiet_mv
-    DET - DREF with no signal.
+    gain is the IF input amplitude per volt of source EMF, points the
+    transfer from the IF input to DET - DREF, trip_mv the comparator trip
+    (DET - DREF) and quiet_mv DET - DREF with no signal.
     """
     if not gain > 0:
         raise ThresholdError(f"chain gain {gain!r} is not positive")
@@ -83,10 +83,10 @@ def main():
         print(f"threshold: {missing.args[0]} is not set", file=sys.stderr)
         return 2
     try:
-        print("threshold: chain gain to the detector input", flush=True)
+        print("threshold: mixer gain to the IF input", flush=True)
         gain_figures = read_figures(run_deck("threshold/gain.sp", header, netlist, workdir),
-                                    ["det_input_mv", "source_emf_mv", "iref_ua"])
-        gain = gain_figures["det_input_mv"] / gain_figures["source_emf_mv"]
+                                    ["if_input_mv", "source_emf_mv", "iref_ua"])
+        gain = gain_figures["if_input_mv"] / gain_figures["source_emf_mv"]
 
         print("threshold: detector transfer through the IF amplifier", flush=True)
         transfer_text = run_deck("threshold/transfer.sp", header, netlist, workdir)
@@ -104,7 +104,7 @@ def main():
         iref_ua = min(gain_figures["iref_ua"], transfer_figures["iref_ua"],
                       trip_figures["iref1_ua"], trip_figures["iref2_ua"])
 
-        print(f"chain_gain_db = {20 * math.log10(gain):.3f}")
+        print(f"mixer_gain_db = {20 * math.log10(gain):.3f}")
         print(f"iref_ua = {iref_ua:.3f}")
         print(f"quiet_det_mv = {quiet_mv:.3f}")
         print(f"trip_mv = {trip_mv:.3f}")

@@ -1,4 +1,4 @@
-* aldwake threshold chain gain
+* aldwake threshold mixer gain
 .include $ROOT/benches/include/sources.spice
 .include $ROOT/cells/aldwake_mixer.spice
 .include $ROOT/cells/aldwake_top.spice
@@ -14,7 +14,7 @@ Cwake wake 0 1p
 
 .control
 set num_threads=1
-save xtop.ap xtop.an env
+save xtop.ifp xtop.ifn env
 op
 let source_emf = 1e3 * v(env)
 set source_emf_text = "$&source_emf"
@@ -22,14 +22,17 @@ let iref = 1e6 * @m.xtop.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref"
 tran 20p 400n 200n 20p
 
-* Take the 10 MHz line over whole 5 MHz periods
-linearize xtop.ap xtop.an
-let vd = v(xtop.ap) - v(xtop.an)
+* Take the 10 MHz line at the IF input over whole 5 MHz periods
+* The mixer's output offset moves when the LO starts, and the IF amplifier's
+* 1 us links carry that step far beyond this run, so the gain stops at the IF
+* amplifier's input and the transfer bench takes it from there.
+linearize xtop.ifp xtop.ifn
+let vd = v(xtop.ifp) - v(xtop.ifn)
 let phase = 6.283185307179586 * 10e6 * time
 let a_sin = 2 * mean(vd * sin(phase))
 let a_cos = 2 * mean(vd * cos(phase))
-let det_input = 1e3 * sqrt(a_sin^2 + a_cos^2)
-echo "det_input_mv = $&det_input"
+let if_input = 1e3 * sqrt(a_sin^2 + a_cos^2)
+echo "if_input_mv = $&if_input"
 echo "source_emf_mv = $source_emf_text"
 .endc
 .end

@@ -19,7 +19,7 @@ Cwake wake 0 1p
 
 .control
 set num_threads=1
-save ap an det dref
+save ifp ifn det dref
 op
 let iref = 1e6 * @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref"
@@ -38,8 +38,8 @@ foreach level -16 -12 -9 -6 -3 0 3 6 9 12 16
   alterparam tone_amp = $&amp
   reset
   tran 1n 1.2u 1u 1n
-  linearize ap an det dref
-  let vd = v(ap) - v(an)
+  linearize ifp ifn det dref
+  let vd = v(ifp) - v(ifn)
   let phase = 6.283185307179586 * 10e6 * time
   let a_sin = 2 * mean(vd * sin(phase))
   let a_cos = 2 * mean(vd * cos(phase))
