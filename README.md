@@ -20,41 +20,41 @@ the envelope into WAKE. It works from 1.62 to 1.98 V and from -40 to 105 C.
 
 ## Results
 
-The mixer core is drawn (`layout/aldwake_mixer_core.tcl`) and every row that
-instantiates it simulates its extracted netlist. The other blocks are
-schematics with estimated wire loads. The figures below are from `make test`
-in a clean clone of commit 15ffa2b (run ``ci-15ffa2b``), unless a row names
-another run. `signoff run signoff/aldwake_core.toml` ended SIGNOFF PASS there
-(DRC, LVS with 34 devices and 14 ports, core IIP3 on the extracted core). The
+The mixer core is drawn (`layout/aldwake_mixer_core.tcl`), and every row whose
+testbench instantiates it simulates its extracted netlist. The other blocks are
+schematics with estimated wire loads. The figures below are from `make test` in
+a clean clone of commit 41d14b9 (run ``ci-41d14b9``), unless a row names another
+run. `signoff run signoff/aldwake_core.toml` ended SIGNOFF PASS there (DRC, LVS
+with 34 devices and 14 ports, and the core's IIP3 on the extracted core). The
 corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and
 ff_hot (ff, 1.98 V, 105 C, low R and C).
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
-| conversion gain | at least 8 dB | 10.09 dB | 10.71 dB | 8.49 dB | extracted core | met |
-| IIP3 | at least 0 dBm | 14.29 dBm | 10.66 dBm | 15.45 dBm | extracted core | met |
-| IIP3, stretch | at least 6 dBm | 14.29 dBm | 10.66 dBm | 15.45 dBm | extracted core | met |
-| core IIP3 (drawn core configuration) | at least 0 dBm | 14.14 dBm | 10.52 dBm | 15.23 dBm | extracted core | met |
-| IIP3 improvement by the auxiliary pair | at least 6 dB at tt, schematic | 4.03 dB extracted, 8.50 dB schematic (1) | | | both | open |
-| DSB noise figure estimate, stretch | at most 20 dB | 22.2 dB | 21.2 dB | 23.7 dB | extracted core (2) | missed |
-| wake latency at -40 dBm | at most 0.5 us | 0.102 us | 0.130 us | 0.101 us | extracted core | met |
-| WAKE peak in -60 dBm | at most 10% of VDD | 1e-5 % | 5e-8 % | 0.006 % | extracted core | met |
+| conversion gain | at least 8 dB | 10.28 dB | 10.90 dB | 8.68 dB | extracted core | met |
+| IIP3 | at least 0 dBm | 13.85 dBm | 10.06 dBm | 15.18 dBm | extracted core | met |
+| IIP3, stretch | at least 6 dBm | 13.85 dBm | 10.06 dBm | 15.18 dBm | extracted core | met |
+| IIP3 over 15 mismatch samples | at least 0 dBm | 12.50 to 14.65 dBm | 7.47 to 10.88 dBm | | extracted core | met |
+| IIP3 improvement by the auxiliary pair | at least 6 dB at tt, schematic | 3.77 dB extracted, 8.50 dB schematic (1) | | | both | open |
+| DSB noise figure estimate, stretch | at most 20 dB | 22.2 dB | 21.2 dB | 23.6 dB | extracted core (2) | missed |
+| wake latency at -40 dBm | at most 0.5 us | 0.073 us | 0.083 us | 0.072 us | extracted core | met |
+| WAKE peak in -60 dBm | at most 10% of VDD | 4e-8 % | 6e-8 % | 2e-7 % | extracted core | met |
 | bit errors after the step, and in the 8-bit pattern | 0 | 0 | 0 | 0 | extracted core | met |
-| composed threshold, mean and 3 sigma of 30 samples | -56 to -44 dBm | -55.1 to -46.4 dBm | -58.0 to -44.9 dBm | -50.3 to -45.2 dBm | extracted core | missed at ss_cold |
-| supply current | at most 2.8 mA at tt | 2.07 mA | | | extracted core | met |
-| mixer headroom, least V_DS - V_DSAT | at least 50 mV | 108 mV | 90 mV | 81 mV | extracted core | met |
+| composed threshold, mean and 3 sigma of 30 samples | -56 to -44 dBm | -52.9 to -48.7 dBm | -54.5 to -48.7 dBm | -49.0 to -46.6 dBm | extracted core | met |
+| supply current | at most 2.8 mA at tt | 2.08 mA | | | extracted core | met |
+| mixer headroom, least V_DS - V_DSAT | at least 50 mV | 124 mV | 72 mV | 103 mV | extracted core | met |
 
 (1) The schematic figure is from `signoff sim signoff/aldwake.toml iip3_aux
---corner tt --schematic` on the frozen core sizes. signoff holds the row on the
-extracted core, which loses most of the improvement, and the row is listed in
-`signoff/pending`.
+--corner tt --schematic`. signoff holds the row on the extracted core, where
+the quad's source nodes carry about 47 fF of wiring each and the improvement
+is lost. The row is listed in `signoff/pending`.
 (2) An estimate from .noise with the quad in each static state, with the
 transfer taken at 915 MHz and the transconductor's flicker terms dropped.
 
-The start-up, loop-stability, supply-step, strong-burst and mismatch rows are
-printed by the same run and listed with their open items in `signoff/pending`.
-`doc/crossings.rst` holds one run of the shortest block benches at the crossing
-corners, where conversion gain at ff_hot_low (1.62 V) is 7.90 dB.
+The start-up, slow-ramp, loop-stability, common-mode step, supply-step,
+strong-burst and mismatch rows are printed by the same run, and what it
+leaves unmet is listed in `signoff/pending`. `doc/crossings.rst` holds one run
+of the shortest block benches at the crossing corners.
 
 ## Use
 
