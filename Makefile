@@ -8,7 +8,7 @@ RF ?= -40dBm
 RF_DBM := $(patsubst %dBm,%,$(RF))
 PATTERN_RUNS := build/signoff/aldwake.sim.pattern/spec/pattern
 
-.PHONY: layout-plot typ corners crossings vaux-sweep test unit signoff layout extract model testmode help wake-worst
+.PHONY: layout-plot typ corners crossings vaux-sweep test unit signoff layout netlist extract model testmode help wake-worst
 
 help:
 	@echo "make typ RF=-40dBm   8-bit pattern on the whole chain at typical, with a plot"
@@ -16,35 +16,36 @@ help:
 	@echo "make vaux-sweep      IIP3 against the VAUX offset at every corner, into doc/vaux_sweep.rst"
 	@echo "make crossings       the shortest block benches at the crossing corners"
 	@echo "make layout extract  draw, check and extract the mixer core"
+	@echo "make netlist         draw and extract the mixer core, and merge its transistor units"
 	@echo "make test            unit tests, the layout, then the whole sign-off run"
 	@echo "make wake-worst      quiet wake on the worst no-RF margin sample, into doc/wake_worst.txt"
 
 # Run the pattern at typical
-typ: $(PYTHON)
+typ: $(PYTHON) netlist
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) pattern --corner tt --at power_dbm=$(RF_DBM)
 	run=$$(ls -td $(PATTERN_RUNS)/tt_power_dbm_* | head -n 1) && \
 	  $(PYTHON) scripts/plot_pattern.py $$run/run.log $$run/pattern_wave.txt build/typ_pattern.png
 
 # Run every bench at every corner
-corners: layout
+corners: netlist
 	$(SIGNOFF) run $(CONFIG) --only spec
 
 # Run the shortest block benches at the crossing corners
 CROSSINGS := ss_cold_high,ff_hot_low,ss_low_rc,ff_high_rc
 CROSSING_BENCHES := bias_startup bias_loops conv_gain load_loop detector comparator supply_step_block
-crossings: layout
+crossings: netlist
 	$(SIGNOFF) sim benches/crossings/aldwake_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
 
 # Sweep the auxiliary gate bias around the replica's VAUX
 VAUX_OFFSETS := -30,-25,-20,-15,-10,-5,0,5,10,15,20,25,30
-vaux-sweep:
+vaux-sweep: netlist
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) vaux_sweep --at vaux_offset_mv=$(VAUX_OFFSETS) --corner tt,ss_cold,ff_hot -j 2 --out build/vaux_sweep
 	python3 scripts/vaux_sweep.py build/vaux_sweep doc/vaux_sweep.rst
 
 # Run quiet wake on the worst mismatch sample
-wake-worst:
+wake-worst: netlist
 	python3 scripts/wake_worst.py
 
 # Make the Python environment
@@ -53,7 +54,7 @@ $(PYTHON):
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest matplotlib
 
 # Run the tests
-test: unit layout signoff
+test: unit netlist signoff
 
 unit: $(PYTHON)
 	$(PYTHON) -m pytest -v tests
@@ -75,6 +76,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 CORE_CONFIG := signoff/aldwake_core.toml
 CORE_GDS := build/layout/aldwake_mixer_core.gds
+CORE_NETLIST := build/reduced/aldwake_mixer_core.spice
 
 # Draw the mixer core
 # Magic exits 0 after a script error, so the GDS is removed first and must reappear.
@@ -88,9 +90,14 @@ layout:
 layout-plot: layout
 	$(PYTHON_EXE) scripts/plot_layout.py
 
+# Extract the drawn core and merge its transistor units
+netlist: layout
+	$(SIGNOFF) extract $(CORE_CONFIG) -D core_netlist= aldwake_mixer_core
+	mkdir -p $(dir $(CORE_NETLIST))
+	python3 scripts/reduce_extracted.py build/extracted/aldwake_mixer_core.spice $(CORE_NETLIST)
+
 # Extract the drawn core, then sign it off
-extract: layout
-	$(SIGNOFF) extract $(CORE_CONFIG) aldwake_mixer_core
+extract: netlist
 	$(SIGNOFF) run $(CORE_CONFIG)
 
 model:

@@ -30,7 +30,7 @@ save wake env vdd
 op
 let iref = 1e6 * @m.xtop.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref"
-tran 1n 6.7u 0 20p
+tran 1n 6.7u 0 40p
 let half = v(vdd)[0] / 2
 let supply = v(vdd)[0]
 

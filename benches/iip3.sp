@@ -71,10 +71,10 @@ op
 let iref = 1e6 * @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref"
 
-* Record one 5 MHz period after 400 ns of settling
-* Two periods moved each side by 0.2 dB or less at every corner. Shorter
-* settling moved the lower side at tt by 0.6 dB.
-tran 12.20703125p 599.987793n 400n 2.5p
+* Record one 5 MHz period after 200 ns of settling
+* Two periods moved each side by 0.2 dB or less at every corner, and 400 ns
+* of settling by 0.05 dB or less.
+tran 12.20703125p 399.987793n 200n 2.5p
 
 * Take the least headroom over the record
 let m1 = abs(@m.xsm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsm1.msky130_fd_pr__nfet_01v8[vdsat])

@@ -41,8 +41,8 @@ op
 let iref = 1e6 * @m.xbiasa.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref"
 
-* Record two 5 MHz periods after 400 ns of settling
-tran 12.20703125p 799.987793n 400n 2.5p
+* Record one 5 MHz period after 200 ns of settling
+tran 12.20703125p 399.987793n 200n 2.5p
 linearize v(ifpa) v(ifna) v(ifpb) v(ifnb) v(xrfa.emfp)
 let vifa = v(ifpa) - v(ifna)
 let vifb = v(ifpb) - v(ifnb)
@@ -50,12 +50,12 @@ let vemf = v(xrfa.emfp)
 fft vifa vifb vemf
 
 * Extrapolate both sides of each chain and keep the lower
-let emf_peak = mag(vemf[366])
+let emf_peak = mag(vemf[183])
 let power_in = 10 * log10(emf_peak^2 / 200 / 1e-3)
-let active_low = power_in + (db(mag(vifa[4])) - db(mag(vifa[2]))) / 2
-let active_high = power_in + (db(mag(vifa[6])) - db(mag(vifa[8]))) / 2
-let off_low = power_in + (db(mag(vifb[4])) - db(mag(vifb[2]))) / 2
-let off_high = power_in + (db(mag(vifb[6])) - db(mag(vifb[8]))) / 2
+let active_low = power_in + (db(mag(vifa[2])) - db(mag(vifa[1]))) / 2
+let active_high = power_in + (db(mag(vifa[3])) - db(mag(vifa[4]))) / 2
+let off_low = power_in + (db(mag(vifb[2])) - db(mag(vifb[1]))) / 2
+let off_high = power_in + (db(mag(vifb[3])) - db(mag(vifb[4]))) / 2
 let active = min(active_low, active_high)
 let off = min(off_low, off_high)
 let improvement = active - off

@@ -81,8 +81,8 @@ let vaux_gate_mv = 1e3 * v(vauxg)
 echo "vaux_mv = $&vaux_mv"
 echo "vaux_gate_mv = $&vaux_gate_mv"
 
-* Record two 5 MHz periods after 400 ns of settling
-tran 12.20703125p 799.987793n 400n 2.5p
+* Record one 5 MHz period after 200 ns of settling
+tran 12.20703125p 399.987793n 200n 2.5p
 
 * Take the least headroom over the record
 let m1 = abs(@m.xsm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xsm1.msky130_fd_pr__nfet_01v8[vdsat])
@@ -103,20 +103,20 @@ echo "headroom_load_mv = $&load_mv"
 echo "headroom_min_mv = $&headroom"
 
 * Take the IF lines by FFT
-* 32768 points at a fixed step put the bins on multiples of 2.5 MHz: IM3 at
-* 5 and 20 MHz (bins 2 and 8), fundamentals at 10 and 15 MHz (bins 4 and 6).
+* 16384 points at a fixed step put the bins on multiples of 5 MHz: IM3 at
+* 5 and 20 MHz (bins 1 and 4), fundamentals at 10 and 15 MHz (bins 2 and 3).
 linearize v(ifp) v(ifn) v(xrf.emfp)
 let vif = v(ifp) - v(ifn)
 let vemf = v(xrf.emfp)
 fft vif vemf
-let im3_low = db(mag(vif[2]))
-let fund_low = db(mag(vif[4]))
-let fund_high = db(mag(vif[6]))
-let im3_high = db(mag(vif[8]))
+let im3_low = db(mag(vif[1]))
+let fund_low = db(mag(vif[2]))
+let fund_high = db(mag(vif[3]))
+let im3_high = db(mag(vif[4]))
 
 * Extrapolate each side and keep the lower
 * The tone power is taken from the source's own 915 MHz line.
-let emf_peak = mag(vemf[366])
+let emf_peak = mag(vemf[183])
 let power_in = 10 * log10(emf_peak^2 / 200 / 1e-3)
 let iip3_low = power_in + (fund_low - im3_low) / 2
 let iip3_high = power_in + (fund_high - im3_high) / 2

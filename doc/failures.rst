@@ -255,9 +255,23 @@ IIP3 moved by the simulator settings
    400 ns of settling gave 14.24, 10.64 and 15.42 dBm at tt, ss_cold and
    ff_hot against 14.29, 10.66 and 15.45 dBm, and moved each side's figure by
    0.2 dB or less. Shortening the settling to 200 ns as well moved the lower
-   side at tt by 0.6 dB, so the settling stays at 400 ns. The runs are
+   side at tt by 0.6 dB, so the settling stayed at 400 ns. The runs are
    ``signoff sim`` of the two deck variants in a clone of that commit, in
    /tmp/aldwake_runs/me/study_rec, study_rec_c and study_rec_c2 (not kept).
+
+   The settling was then traced to the LO source. Its trapezoid started at
+   -0.6 V, so the operating point charged the quad's gate links to a
+   switched state, and those links (20 kohm and 1.84 pF, 37 ns) took a few
+   hundred nanoseconds to forget it. Each LO period now starts halfway up its
+   rising edge, where the source sits at its average. With that source, 200
+   ns of settling gave 13.82, 10.01 and 15.26 dBm at tt, ss_cold and ff_hot
+   against 13.83, 10.02 and 15.26 dBm after 400 ns, each side within 0.05 dB.
+   The iip3, iip3_aux and vaux_sweep testbenches now record one 5 MHz period
+   after 200 ns. On the auxiliary-pair testbench at tt this moved the
+   improvement by 0.015 dB or less on the nominal run and mismatch samples 1
+   and 2, and halved its run time. The runs are ``signoff sim`` of the deck
+   variants on commit 3e4f5f1, in /tmp/aldwake_runs/me/lo_settle,
+   lo_settle_c, aux_rec and aux_new (not kept).
 
 Noise estimate dominated by the transconductor's flicker noise
    The static-state estimate took its transfer at the 10 MHz IF, where the
@@ -378,3 +392,22 @@ Whole-chain testbenches slower than needed
    wake, pattern, quiet-wake and supply-step testbenches use 40 ps. The runs
    are ``signoff sim`` of both deck variants in a clone of commit d54078e, in
    /tmp/aldwake_runs/me/study_step and study_step2 (not kept).
+
+   The strong-burst testbench followed later. At 40 ps it gave 0 bit errors
+   and release times of 0.4259, 0.4875 and 0.3406 us at tt, ss_cold and
+   ff_hot, against 0.4260, 0.4877 and 0.3404 us at 20 ps, in 5.5 instead of
+   9.4 minutes a corner (/tmp/aldwake_runs/me/burst_step, not kept).
+
+Extracted core slower than its schematic
+   Magic writes every finger of the drawn core as its own transistor, 106
+   units with the dummies, against 22 devices in the schematic, and each
+   testbench that holds the core ran about twice as long as on the
+   schematic. The auxiliary-pair testbench took 13 minutes a sample in CI.
+   ``make netlist`` now merges the units that share all four nets, model and
+   length into one multi-finger device with the summed width, junction areas
+   and perimeters (``scripts/reduce_extracted.py``), drops the dummies whose
+   terminals are all on one net, and keeps every extracted capacitor. Both
+   configurations simulate that netlist, and signoff's pex check compares
+   its capacitance with Magic's own extraction. On the two-tone testbench
+   at tt the reduced netlist gave 13.871 against 13.848 dBm, in half the
+   time (/tmp/aldwake_runs/me/red_test and t_ext, not kept).

@@ -26,9 +26,11 @@ Cn blockn RFN 100p
 
 * LO source pair
 * 905 MHz trapezoids of 0.6 V open-circuit amplitude with 100 ps edges.
+* Each period starts halfway up its rising edge, so the operating point sees
+* the LO at its average and the quad's gate links start charged.
 .subckt bench_lo_source LOP LON freq=905e6
-Vp emfp 0 PULSE(-0.6 0.6 0 100p 100p {0.5 / freq - 100p} {1 / freq})
-Vn emfn 0 PULSE(0.6 -0.6 0 100p 100p {0.5 / freq - 100p} {1 / freq})
+Vp emfp 0 PWL(0 0 50p 0.6 {0.5 / freq - 50p} 0.6 {0.5 / freq + 50p} -0.6 {1 / freq - 50p} -0.6 {1 / freq} 0) r=0
+Vn emfn 0 PWL(0 0 50p -0.6 {0.5 / freq - 50p} -0.6 {0.5 / freq + 50p} 0.6 {1 / freq - 50p} 0.6 {1 / freq} 0) r=0
 Rp emfp LOP 50
 Rn emfn LON 50
 .ends bench_lo_source

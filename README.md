@@ -74,9 +74,12 @@ To run the tests (unit tests of the measurement code, the drawn core, then
     make test
 
 `make layout` draws the mixer core into `build/layout/` from
-`layout/aldwake_mixer_core.tcl`, and `make extract` extracts it and runs
-`signoff run signoff/aldwake_core.toml` (DRC, LVS and the core's IIP3 row on
-the extracted netlist). `make layout-plot` redraws `doc/aldwake_mixer_core_layout.png`.
+`layout/aldwake_mixer_core.tcl`. `make netlist` extracts it with Magic and
+merges the units of each transistor into one multi-finger device in
+`build/reduced/`, keeping every extracted capacitor, and both configurations
+simulate that netlist. `make extract` then runs `signoff run
+signoff/aldwake_core.toml` (DRC, LVS and the core's IIP3 row on the extracted
+netlist). `make layout-plot` redraws `doc/aldwake_mixer_core_layout.png`.
 
 `make corners` runs every bench at every corner with the mismatch samples.
 `make crossings` runs the shortest block benches at the crossing corners
@@ -92,7 +95,7 @@ runs the wake bench on the worst no-RF mismatch sample. `make model` and
 | `cells/` | one SPICE subcircuit a block, and the levels above (`aldwake_mixer`, `aldwake_top`) |
 | `layout/` | the Magic script that draws the mixer core |
 | `benches/` | ngspice testbenches, one a figure group, the bench sources and the crossing corners |
-| `scripts/` | the composed threshold, the noise estimate, the bias loop bench, the sweeps and the plots |
+| `scripts/` | the composed threshold, the noise estimate, the bias loop bench, the extraction's reduction, the sweeps and the plots |
 | `signoff/` | the sign-off configurations, the specification's limits and the open items |
 | `doc/` | design review cases, design failures, recorded sweeps and the layout plot |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
