@@ -5,10 +5,11 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/aldwake.toml
 RF ?= -40dBm
+JOBS ?= 2
 RF_DBM := $(patsubst %dBm,%,$(RF))
 PATTERN_RUNS := build/signoff/aldwake.sim.pattern/spec/pattern
 
-.PHONY: layout-plot typ corners crossings vaux-sweep test unit signoff layout netlist extract model testmode help wake-worst
+.PHONY: layout-plot typ corners crossings vaux-sweep test unit signoff layout netlist extract model testmode help wake-quiet
 
 help:
 	@echo "make typ RF=-40dBm   8-bit pattern on the whole chain at typical, with a plot"
@@ -18,7 +19,7 @@ help:
 	@echo "make layout extract  draw, check and extract the mixer core"
 	@echo "make netlist         draw and extract the mixer core, and merge its transistor units"
 	@echo "make test            unit tests, the layout, then the whole sign-off run"
-	@echo "make wake-worst      quiet wake on the worst no-RF margin sample, into doc/wake_worst.txt"
+	@echo "make wake-quiet      quiet wake over mismatch samples of the whole chain, into doc/wake_quiet.rst"
 
 # Run the pattern at typical
 typ: $(PYTHON) netlist
@@ -41,12 +42,13 @@ crossings: netlist
 VAUX_OFFSETS := -30,-25,-20,-15,-10,-5,0,5,10,15,20,25,30
 vaux-sweep: netlist
 	mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) vaux_sweep --at vaux_offset_mv=$(VAUX_OFFSETS) --corner tt,ss_cold,ff_hot -j 2 --out build/vaux_sweep
+	$(SIGNOFF) sim $(CONFIG) vaux_sweep --at vaux_offset_mv=$(VAUX_OFFSETS) --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/vaux_sweep
 	python3 scripts/vaux_sweep.py build/vaux_sweep doc/vaux_sweep.rst
 
-# Run quiet wake on the worst mismatch sample
-wake-worst: netlist
-	python3 scripts/wake_worst.py
+# Run quiet wake over mismatch samples
+QUIET_SAMPLES ?= 10
+wake-quiet: netlist
+	python3 scripts/wake_quiet_samples.py $(JOBS) $(QUIET_SAMPLES)
 
 # Make the Python environment
 $(PYTHON):

@@ -86,12 +86,12 @@ XRB2 TAP VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.364
 * Replicate one auxiliary device
 * XQA holds the replica's drain at the main drain's level too, because the
 * short device's threshold moves with V_DS by more than the null allows.
-* Finger counts of XPAR and XPAF set the auxiliary current and its mix,
-* which is the knob that holds the gm3 null over temperature.
-* XPAR is wider than the 8/4 unit to hold the auxiliary current where the
-* null was set.
-XPAR VAUX PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ I_REF share, 3.1 uA
-XPAF VAUX PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ I_FALL share, three 2.5 uA fingers
+* XPAR and XPAF set the auxiliary current and its mix, which is the knob
+* that holds the gm3 null over temperature. Their widths put VAUX within
+* 2 mV of the IIP3 peak at tt and ff_hot on the drawn core. Neither share
+* reaches the peak at ss_cold, which lies about 22 mV lower.
+XPAR VAUX PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=3.55 nf=1 ad=1.03 as=1.03 pd=7.68 ps=7.68 $ I_REF share, 2.2 uA
+XPAF VAUX PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=5.4 nf=3 ad=1.04 as=1.04 pd=8.56 ps=8.56 $ I_FALL share, three 2.25 uA fingers
 XQA VAUX VLOB DA VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quad current density at 10 uA
 XMA DA VAUX TAP VSS sky130_fd_pr__nfet_01v8 l=0.15 w=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ one auxiliary device
 

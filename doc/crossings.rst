@@ -1,66 +1,63 @@
 Crossing corners
 ================
 
-This record holds the output of ``make crossings`` (the same command with
-``-j 2 --out`` a scratch folder), run on the drawn core extracted, without mismatch.
-Only the figure lines and the row verdicts are kept. The corners are ss_cold_high (ss, 1.98 V,
+This record holds the output of the benches of ``make crossings``, run on the
+current cells without mismatch, with the command of ``make crossings`` at ``-j 8`` into
+/tmp/aldwake_runs/me/crossings_final (not kept). The corners are ss_cold_high (ss, 1.98 V,
 -40 C, high R and C), ff_hot_low (ff, 1.62 V, 105 C, low R and C), ss_low_rc (ss, 1.62 V,
--40 C, low R and C) and ff_high_rc (ff, 1.98 V, 105 C, high R and C).
+-40 C, low R and C) and ff_high_rc (ff, 1.98 V, 105 C, high R and C). Only the figure
+lines and the row verdicts are kept, and signoff sim words every verdict "on the
+schematic" although the mixer core is simulated extracted.
 
-Two rows missed in this run. Conversion gain was 7.90 dB at ff_hot_low, below 8 dB, and
-the comparator's trip error was -2.69 mV at ff_hot_low (a row the specification holds at tt
-only). Both were rerun at ff_hot_low alone after the IF links became 1 us and the comparator
-got a mirror load (``signoff sim benches/crossings/aldwake_crossings.toml BENCH --corner
-ff_hot_low --samples 0``): conversion gain 8.05 dB, trip error -0.53 mV with 5.8 mV of
-hysteresis. The comparator's trip error came from its latch load's built-in offset. The
-whole ``make crossings`` run has not been repeated on the current cells, and the output below
-is from the earlier cells.
+Every row is met at every crossing corner. The least margins are conversion gain at
+ff_hot_low (8.12 dB against 8 dB) and the comparator's trip error at ff_hot_low
+(-0.73 mV against 1 mV, a row the specification holds at tt only).
 
 ::
 
-   conv_gain ss_cold_high: iref_ua=14.965, aux_vgs_delta_mv=0.3437, if_peak_mv=15.841, gain_db=10.988
-   conv_gain ff_hot_low: iref_ua=29.657, aux_vgs_delta_mv=-0.323, if_peak_mv=11.107, gain_db=7.9039
-   conv_gain ss_low_rc: iref_ua=20.18, aux_vgs_delta_mv=0.42917, if_peak_mv=13.412, gain_db=9.5416
-   conv_gain ff_high_rc: iref_ua=20.948, aux_vgs_delta_mv=-0.74244, if_peak_mv=13.427, gain_db=9.5517
-   bias_startup ss_cold_high: iref_ua=14.965, settle_us=0.16, wake_ramp_peak=0.0015512, wake_ramp_peak_pct=0.078342, bgood_us=27.51, det_excursion_mv=-0.070918
-   bias_startup ff_hot_low: iref_ua=29.657, settle_us=2.11, wake_ramp_peak=0.01309, wake_ramp_peak_pct=0.80803, bgood_us=11.29, det_excursion_mv=-0.15596
-   bias_startup ss_low_rc: iref_ua=20.18, settle_us=1.46, wake_ramp_peak=0.0015354, wake_ramp_peak_pct=0.094775, bgood_us=18.06, det_excursion_mv=-0.16777
-   bias_startup ff_high_rc: iref_ua=20.948, settle_us=1.32, wake_ramp_peak=0.011348, wake_ramp_peak_pct=0.57315, bgood_us=16.5, det_excursion_mv=-0.027033
-   load_loop ss_cold_high: iref_ua=14.965, unity_gain_mhz=364.34, phase_margin_deg=82.928, dc_loop_gain_db=75.091
-   load_loop ff_hot_low: iref_ua=29.657, unity_gain_mhz=232.13, phase_margin_deg=86.131, dc_loop_gain_db=63.991
-   load_loop ss_low_rc: iref_ua=20.18, unity_gain_mhz=367.02, phase_margin_deg=84.693, dc_loop_gain_db=73.492
-   load_loop ff_high_rc: iref_ua=20.948, unity_gain_mhz=225.65, phase_margin_deg=83.111, dc_loop_gain_db=65.909
-   detector ss_cold_high: iref_ua=14.965, ap_an_offset_mv=3.1308e-10, vifcm_v=1.32, vdcm_v=1.32, det_mv_0=-0.070981, ifamp_idd_ua=390.92, envdet_idd_ua=47.541, comparator_idd_ua=20.06, det_mv_m60=2.5528, ifamp_gain_db=32.781, det_mv_m50=23.097, det_mv_m40=106.09
-   detector ff_hot_low: iref_ua=29.657, ap_an_offset_mv=-5.7177e-10, vifcm_v=1.0801, vdcm_v=1.0801, det_mv_0=-0.15596, ifamp_idd_ua=712.06, envdet_idd_ua=91.922, comparator_idd_ua=40.27, det_mv_m60=1.0689, ifamp_gain_db=32.273, det_mv_m50=12.112, det_mv_m40=86.646
-   detector ss_low_rc: iref_ua=20.18, ap_an_offset_mv=6.3283e-11, vifcm_v=1.08, vdcm_v=1.08, det_mv_0=-0.16786, ifamp_idd_ua=483, envdet_idd_ua=58.95, comparator_idd_ua=26.135, det_mv_m60=1.1831, ifamp_gain_db=30.572, det_mv_m50=12.796, det_mv_m40=74.636
-   detector ff_high_rc: iref_ua=20.948, ap_an_offset_mv=-2.4003e-10, vifcm_v=1.3201, vdcm_v=1.3201, det_mv_0=-0.027277, ifamp_idd_ua=555.35, envdet_idd_ua=69.409, comparator_idd_ua=29.481, det_mv_m60=2.1614, ifamp_gain_db=33.885, det_mv_m50=20.907, det_mv_m40=119
-   comparator ss_cold_high: iref1_ua=14.965, iref2_ua=14.965, tail_headroom_mv=554.28, pair_current_ratio=0.97851, det_v=0.52847, ith_source_ua=1.6633, ith_imbalance_na=28.067, ith_rth=0.014271, ith_rth_mv=14.271, ith_rth_per_iref_kohm=0.95358, trip_rise=0.015326, trip_fall=0.0098421, trip_rise_mv=15.326, trip_fall_mv=9.8421, trip_error_mv=1.0551, hysteresis_mv=5.4835, wake_time=4.4066e-05, delay_ns=66.14
-   comparator ff_hot_low: iref1_ua=29.657, iref2_ua=29.657, tail_headroom_mv=505.89, pair_current_ratio=1.033, det_v=0.38371, ith_source_ua=3.1486, ith_imbalance_na=74.026, ith_rth=0.022454, ith_rth_mv=22.454, ith_rth_per_iref_kohm=0.75712, trip_rise=0.019759, trip_fall=0.018505, trip_rise_mv=19.759, trip_fall_mv=18.505, trip_error_mv=-2.6946, hysteresis_mv=1.2545, wake_time=4.406e-05, delay_ns=59.97
-   comparator ss_low_rc: iref1_ua=20.18, iref2_ua=20.18, tail_headroom_mv=371.2, pair_current_ratio=0.94907, det_v=0.31789, ith_source_ua=2.211, ith_imbalance_na=78.073, ith_rth=0.014231, ith_rth_mv=14.231, ith_rth_per_iref_kohm=0.70517, trip_rise=0.015057, trip_fall=0.009819, trip_rise_mv=15.057, trip_fall_mv=9.819, trip_error_mv=0.82628, hysteresis_mv=5.2379, wake_time=4.4061e-05, delay_ns=60.84
-   comparator ff_high_rc: iref1_ua=20.948, iref2_ua=20.948, tail_headroom_mv=721.99, pair_current_ratio=1.0624, det_v=0.60227, ith_source_ua=2.2448, ith_imbalance_na=10.618, ith_rth=0.021342, ith_rth_mv=21.342, ith_rth_per_iref_kohm=1.0189, trip_rise=0.021753, trip_fall=0.015424, trip_rise_mv=21.753, trip_fall_mv=15.424, trip_error_mv=0.4111, hysteresis_mv=6.3292, wake_time=4.4071e-05, delay_ns=71.26
-   bias_loops ss_cold_high: falling_dc_gain_db=34.42, falling_unity_mhz=24.275, falling_phase_margin_deg=86.14, vgm_dc_gain_db=29.8, vgm_unity_mhz=1.276, vgm_phase_margin_deg=96.43, vaux_dc_gain_db=42.26, vaux_unity_mhz=889.31, vaux_phase_margin_deg=84.97, iref_ua=14.965
-   bias_loops ff_hot_low: falling_dc_gain_db=31.62, falling_unity_mhz=41.783, falling_phase_margin_deg=83.74, vgm_dc_gain_db=26.3, vgm_unity_mhz=1.253, vgm_phase_margin_deg=96.95, vaux_dc_gain_db=34.09, vaux_unity_mhz=530.52, vaux_phase_margin_deg=113.59, iref_ua=29.657
-   bias_loops ss_low_rc: falling_dc_gain_db=28.88, falling_unity_mhz=38.117, falling_phase_margin_deg=85.84, vgm_dc_gain_db=28.05, vgm_unity_mhz=1.625, vgm_phase_margin_deg=97.37, vaux_dc_gain_db=41.97, vaux_unity_mhz=1066.3, vaux_phase_margin_deg=86.91, iref_ua=20.18
-   bias_loops ff_high_rc: falling_dc_gain_db=34.5, falling_unity_mhz=24.562, falling_phase_margin_deg=85.16, vgm_dc_gain_db=27.9, vgm_unity_mhz=0.969, vgm_phase_margin_deg=96.04, vaux_dc_gain_db=34.23, vaux_unity_mhz=432.08, vaux_phase_margin_deg=111.41, iref_ua=20.948
-   supply_step_block ss_cold_high: iref_ua=14.965, rest=-0.011703, trip=0.014269, high=-0.0092958, low=-0.014011, wake_peak=1.0385e-06, rest_det_mv=2.5662, trip_mv=14.269, step_excursion_mv=2.407, excursion_to_trip=0.16869, wake_peak_pct=5.2449e-05
-   supply_step_block ff_hot_low: iref_ua=29.657, rest=-0.02138, trip=0.022454, high=-0.019408, low=-0.023757, wake_peak=8.3732e-05, rest_det_mv=1.0736, trip_mv=22.454, step_excursion_mv=2.3765, excursion_to_trip=0.10584, wake_peak_pct=0.0051686
-   supply_step_block ss_low_rc: iref_ua=20.18, rest=-0.013045, trip=0.014231, high=-0.010424, low=-0.015889, wake_peak=1.2309e-06, rest_det_mv=1.186, trip_mv=14.231, step_excursion_mv=2.8436, excursion_to_trip=0.19982, wake_peak_pct=7.5981e-05
-   supply_step_block ff_high_rc: iref_ua=20.948, rest=-0.019166, trip=0.021341, high=-0.017112, low=-0.020988, wake_peak=0.00012365, rest_det_mv=2.1748, trip_mv=21.341, step_excursion_mv=2.0541, excursion_to_trip=0.096251, wake_peak_pct=0.0062451
-   row conversion_gain, missed on the schematic: 7.90385 dB (at least 8) at ff_hot_low; 4 values from 7.9039 to 10.988, 1 outside
-   row bias_startup, met on the schematic: 2.11 us (at most 20) at ff_hot_low; 4 values from 0.16 to 2.11
-   row load_loop_phase_margin, met on the schematic: 82.928 deg (at least 60) at ss_cold_high; 4 values from 82.928 to 86.131
-   row bias_running_conv_gain, met on the schematic: 14.9652 uA (at least 4) at ss_cold_high; 4 values from 14.965 to 29.657
-   row bias_running_load_loop, met on the schematic: 14.9652 uA (at least 4) at ss_cold_high; 4 values from 14.965 to 29.657
-   row bias_running_detector, met on the schematic: 14.9652 uA (at least 4) at ss_cold_high; 4 values from 14.965 to 29.657
-   row bias_running_comparator, met on the schematic: 14.9652 uA (at least 4) at ss_cold_high; 4 values from 14.965 to 29.657
-   row bias_running_comparator_ramp, met on the schematic: 14.9652 uA (at least 4) at ss_cold_high; 4 values from 14.965 to 29.657
-   row comparator_tail_headroom, met on the schematic: 371.196 mV (at least 50) at ss_low_rc; 4 values from 371.2 to 721.99
-   row comparator_trip_error, missed on the schematic: -2.69461 mV (at least -1, at most 1) at ff_hot_low; 4 values from -2.6946 to 1.0551, 2 outside
-   row aux_replica_match, met on the schematic: -0.742436 mV (at least -2, at most 2) at ff_high_rc; 4 values from -0.74244 to 0.42917
-   row if_gain, met on the schematic: 30.5718 dB (at least 29) at ss_low_rc; 4 values from 30.572 to 33.885
-   row bias_running_startup, met on the schematic: 14.9651 uA (at least 4) at ss_cold_high; 4 values from 14.965 to 29.657
-   row falling_loop_phase_margin, met on the schematic: 83.74 deg (at least 60) at ff_hot_low; 4 values from 83.74 to 86.14
-   row vgm_loop_phase_margin, met on the schematic: 96.04 deg (at least 60) at ff_high_rc; 4 values from 96.04 to 97.37
-   row vaux_loop_phase_margin, met on the schematic: 84.97 deg (at least 60) at ss_cold_high; 4 values from 84.97 to 113.59
-   row bias_running_bias_loops, met on the schematic: 14.965 uA (at least 4) at ss_cold_high; 4 values from 14.965 to 29.657
-   row bias_running_supply_step_block, met on the schematic: 14.9652 uA (at least 4) at ss_cold_high; 4 values from 14.965 to 29.657
+   conv_gain ss_cold_high: iref_ua=14.274, aux_vgs_delta_mv=-0.027118, if_peak_mv=16.242, gain_db=11.205
+   conv_gain ff_hot_low: iref_ua=30.698, aux_vgs_delta_mv=0.0028839, if_peak_mv=11.384, gain_db=8.1179
+   conv_gain ss_low_rc: iref_ua=20.993, aux_vgs_delta_mv=0.0697, if_peak_mv=13.771, gain_db=9.7715
+   conv_gain ff_high_rc: iref_ua=19.933, aux_vgs_delta_mv=-0.40576, if_peak_mv=13.742, gain_db=9.7531
+   bias_startup ss_cold_high: iref_ua=14.274, settle_us=3.34, wake_ramp_peak=0.0015513, wake_ramp_peak_pct=0.078348, bgood_us=28.21, det_excursion_mv=-0.069465
+   bias_startup ff_hot_low: iref_ua=30.698, settle_us=4.38, wake_ramp_peak=0.00089767, wake_ramp_peak_pct=0.055412, bgood_us=13.83, det_excursion_mv=-0.16257
+   bias_startup ss_low_rc: iref_ua=20.993, settle_us=4.56, wake_ramp_peak=0.0015353, wake_ramp_peak_pct=0.09477, bgood_us=19.23, det_excursion_mv=-0.17033
+   bias_startup ff_high_rc: iref_ua=19.933, settle_us=4.02, wake_ramp_peak=0.00092151, wake_ramp_peak_pct=0.046541, bgood_us=18.04, det_excursion_mv=-0.02436
+   load_loop ss_cold_high: iref_ua=14.274, unity_gain_mhz=358.24, phase_margin_deg=83.217, dc_loop_gain_db=75.077
+   load_loop ff_hot_low: iref_ua=30.698, unity_gain_mhz=229.88, phase_margin_deg=85.715, dc_loop_gain_db=64.023
+   load_loop ss_low_rc: iref_ua=20.993, unity_gain_mhz=364.85, phase_margin_deg=84.725, dc_loop_gain_db=73.523
+   load_loop ff_high_rc: iref_ua=19.933, unity_gain_mhz=219.52, phase_margin_deg=83.087, dc_loop_gain_db=66.035
+   detector ss_cold_high: iref_ua=14.274, ap_an_offset_mv=-1.7764e-12, vifcm_v=1.32, vdcm_v=1.32, det_mv_0=-0.06954, ifamp_idd_ua=373.76, envdet_idd_ua=45.464, comparator_idd_ua=19.153, det_mv_m60=2.3308, ifamp_gain_db=32.236, det_mv_m50=21.274, det_mv_m40=99.803
+   detector ff_hot_low: iref_ua=30.698, ap_an_offset_mv=1.7764e-12, vifcm_v=1.0801, vdcm_v=1.0801, det_mv_0=-0.16257, ifamp_idd_ua=731.17, envdet_idd_ua=94.962, comparator_idd_ua=41.495, det_mv_m60=1.217, ifamp_gain_db=32.779, det_mv_m50=13.665, det_mv_m40=94.847
+   detector ss_low_rc: iref_ua=20.993, ap_an_offset_mv=0, vifcm_v=1.08, vdcm_v=1.08, det_mv_0=-0.17047, ifamp_idd_ua=500.06, envdet_idd_ua=61.249, comparator_idd_ua=27.181, det_mv_m60=1.4162, ifamp_gain_db=31.242, det_mv_m50=14.946, det_mv_m40=83.072
+   detector ff_high_rc: iref_ua=19.933, ap_an_offset_mv=2.2204e-13, vifcm_v=1.3201, vdcm_v=1.3201, det_mv_0=-0.024692, ifamp_idd_ua=530, envdet_idd_ua=66.27, comparator_idd_ua=27.817, det_mv_m60=1.9864, ifamp_gain_db=33.35, det_mv_m50=19.258, det_mv_m40=111.61
+   comparator ss_cold_high: iref1_ua=14.274, iref2_ua=14.274, tail_headroom_mv=558.43, pair_current_ratio=0.97908, det_v=0.53025, ith_source_ua=1.5879, ith_imbalance_na=26.589, ith_rth=0.013624, ith_rth_mv=13.624, ith_rth_per_iref_kohm=0.95442, trip_rise=0.014083, trip_fall=0.01017, trip_rise_mv=14.083, trip_fall_mv=10.17, trip_error_mv=0.45956, hysteresis_mv=3.9137, wake_time=4.4036e-05, delay_ns=36.29
+   comparator ff_hot_low: iref1_ua=30.698, iref2_ua=30.698, tail_headroom_mv=500.11, pair_current_ratio=1.0318, det_v=0.38161, ith_source_ua=3.2608, ith_imbalance_na=78.885, ith_rth=0.023254, ith_rth_mv=23.254, ith_rth_per_iref_kohm=0.75751, trip_rise=0.022528, trip_fall=0.016835, trip_rise_mv=22.528, trip_fall_mv=16.835, trip_error_mv=-0.7261, hysteresis_mv=5.693, wake_time=4.4037e-05, delay_ns=37.38
+   comparator ss_low_rc: iref1_ua=20.993, iref2_ua=20.993, tail_headroom_mv=367.29, pair_current_ratio=0.94894, det_v=0.31628, ith_source_ua=2.3005, ith_imbalance_na=81.52, ith_rth=0.014806, ith_rth_mv=14.806, ith_rth_per_iref_kohm=0.70531, trip_rise=0.015187, trip_fall=0.011218, trip_rise_mv=15.187, trip_fall_mv=11.218, trip_error_mv=0.3801, hysteresis_mv=3.9681, wake_time=4.4034e-05, delay_ns=33.73
+   comparator ff_high_rc: iref1_ua=19.933, iref2_ua=19.933, tail_headroom_mv=729.58, pair_current_ratio=1.0646, det_v=0.60501, ith_source_ua=2.1389, ith_imbalance_na=9.2978, ith_rth=0.020335, ith_rth_mv=20.335, ith_rth_per_iref_kohm=1.0202, trip_rise=0.020615, trip_fall=0.015037, trip_rise_mv=20.615, trip_fall_mv=15.037, trip_error_mv=0.28037, hysteresis_mv=5.5787, wake_time=4.4041e-05, delay_ns=41.05
+   bias_loops ss_cold_high: falling_dc_gain_db=36.75, falling_unity_mhz=24.333, falling_phase_margin_deg=85.9, vgm_dc_gain_db=30.61, vgm_unity_mhz=1.279, vgm_phase_margin_deg=96.28, vaux_dc_gain_db=43.08, vaux_unity_mhz=785.01, vaux_phase_margin_deg=88.27, iref_ua=14.274
+   bias_loops ff_hot_low: falling_dc_gain_db=35.34, falling_unity_mhz=43.147, falling_phase_margin_deg=83.1, vgm_dc_gain_db=27.64, vgm_unity_mhz=1.272, vgm_phase_margin_deg=96.62, vaux_dc_gain_db=34.9, vaux_unity_mhz=461.69, vaux_phase_margin_deg=117.85, iref_ua=30.698
+   bias_loops ss_low_rc: falling_dc_gain_db=33.37, falling_unity_mhz=41.895, falling_phase_margin_deg=84.79, vgm_dc_gain_db=29.01, vgm_unity_mhz=1.641, vgm_phase_margin_deg=97.18, vaux_dc_gain_db=42.92, vaux_unity_mhz=961.08, vaux_phase_margin_deg=89.76, iref_ua=20.993
+   bias_loops ff_high_rc: falling_dc_gain_db=36.44, falling_unity_mhz=23.359, falling_phase_margin_deg=85.12, vgm_dc_gain_db=28.71, vgm_unity_mhz=0.969, vgm_phase_margin_deg=95.84, vaux_dc_gain_db=34.84, vaux_unity_mhz=353.26, vaux_phase_margin_deg=117.98, iref_ua=19.933
+   supply_step_block ss_cold_high: iref_ua=14.274, rest=-0.01128, trip=0.013622, high=-0.0088045, low=-0.013765, wake_peak=1.0402e-06, rest_det_mv=2.3427, trip_mv=13.622, step_excursion_mv=2.485, excursion_to_trip=0.18242, wake_peak_pct=5.2538e-05
+   supply_step_block ff_hot_low: iref_ua=30.698, rest=-0.022032, trip=0.023254, high=-0.01966, low=-0.024475, wake_peak=1.4676e-06, rest_det_mv=1.2221, trip_mv=23.254, step_excursion_mv=2.443, excursion_to_trip=0.10506, wake_peak_pct=9.0594e-05
+   supply_step_block ss_low_rc: iref_ua=20.993, rest=-0.013387, trip=0.014807, high=-0.010457, low=-0.016343, wake_peak=1.2309e-06, rest_det_mv=1.4193, trip_mv=14.807, step_excursion_mv=2.956, excursion_to_trip=0.19964, wake_peak_pct=7.5981e-05
+   supply_step_block ff_high_rc: iref_ua=19.933, rest=-0.018335, trip=0.020334, high=-0.016217, low=-0.020376, wake_peak=1.2632e-06, rest_det_mv=1.9987, trip_mv=20.334, step_excursion_mv=2.1174, excursion_to_trip=0.10413, wake_peak_pct=6.3799e-05
+   row conversion_gain, met on the schematic: 8.11788 dB (at least 8) at ff_hot_low; 4 values from 8.1179 to 11.205
+   row bias_startup, met on the schematic: 4.56 us (at most 20) at ss_low_rc; 4 values from 3.34 to 4.56
+   row load_loop_phase_margin, met on the schematic: 83.087 deg (at least 60) at ff_high_rc; 4 values from 83.087 to 85.715
+   row bias_running_conv_gain, met on the schematic: 14.2744 uA (at least 4) at ss_cold_high; 4 values from 14.274 to 30.698
+   row bias_running_load_loop, met on the schematic: 14.2744 uA (at least 4) at ss_cold_high; 4 values from 14.274 to 30.698
+   row bias_running_detector, met on the schematic: 14.2744 uA (at least 4) at ss_cold_high; 4 values from 14.274 to 30.698
+   row bias_running_comparator, met on the schematic: 14.2744 uA (at least 4) at ss_cold_high; 4 values from 14.274 to 30.698
+   row bias_running_comparator_ramp, met on the schematic: 14.2744 uA (at least 4) at ss_cold_high; 4 values from 14.274 to 30.698
+   row comparator_tail_headroom, met on the schematic: 367.289 mV (at least 50) at ss_low_rc; 4 values from 367.29 to 729.58
+   row comparator_trip_error, met on the schematic: -0.7261 mV (at least -1, at most 1) at ff_hot_low; 4 values from -0.7261 to 0.45956
+   row aux_replica_match, met on the schematic: -0.40576 mV (at least -2, at most 2) at ff_high_rc; 4 values from -0.40576 to 0.0697
+   row if_gain, met on the schematic: 31.2425 dB (at least 29) at ss_low_rc; 4 values from 31.242 to 33.35
+   row bias_running_startup, met on the schematic: 14.2744 uA (at least 4) at ss_cold_high; 4 values from 14.274 to 30.698
+   row falling_loop_phase_margin, met on the schematic: 83.1 deg (at least 60) at ff_hot_low; 4 values from 83.1 to 85.9
+   row vgm_loop_phase_margin, met on the schematic: 95.84 deg (at least 60) at ff_high_rc; 4 values from 95.84 to 97.18
+   row vaux_loop_phase_margin, met on the schematic: 88.27 deg (at least 60) at ss_cold_high; 4 values from 88.27 to 117.98
+   row bias_running_bias_loops, met on the schematic: 14.274 uA (at least 4) at ss_cold_high; 4 values from 14.274 to 30.698
+   row bias_running_supply_step_block, met on the schematic: 14.2744 uA (at least 4) at ss_cold_high; 4 values from 14.274 to 30.698

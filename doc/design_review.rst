@@ -37,16 +37,23 @@ specification's limits, and runs in ``make test`` at the corners it lists.
        sit on VDCM like the replica's.
      - ``threshold_quiet_margin`` (30 mismatch samples at every corner, trip
        less DET - DREF with no RF, through the mismatched IF amplifier).
-       ``make wake-worst`` runs ``wake_quiet`` on the worst sample, but it
-       has not been run yet.
+       The whole-chain deck draws its mismatch in another order than the
+       threshold decks, so the worst threshold sample cannot be picked out
+       in it. ``make wake-quiet`` runs ``wake_quiet`` on 10 fixed-seed
+       samples at every corner instead, recorded in ``doc/wake_quiet.rst``:
+       no sample raised WAKE after the LO start had settled (largest
+       2.2e-7 % of VDD). The start transient is in the design failures
+       ("WAKE high for 1.5 us after the LO starts").
    * - DR3
      - The load common-mode loop has 16 to 38 degrees of phase margin,
        because the sense midpoint drives the load gates through R_cm/2.
      - serious
      - Lead capacitors across the sense resistors and a dominant-pole CMFB
        amplifier.
-     - ``load_loop_phase_margin`` (two-injection loop gain, every corner).
-       The common-mode current step in a transient is not run yet.
+     - ``load_loop_phase_margin`` (two-injection loop gain, every corner),
+       and the ``cm_step`` testbench (a common-mode current step into the
+       outputs, every corner), with ``cm_step_settling``,
+       ``cm_step_overshoot`` and ``cm_step_ringing``.
    * - DR4
      - A self-biased load leaves the mixer stack 0.1 V short at ss_cold,
        and VLOB at 1.0 V leaves the main V_DS near zero at the LO crossing.
@@ -81,9 +88,16 @@ specification's limits, and runs in ``make test`` at the corners it lists.
      - A falling V_GS/R current mixed into the auxiliary replica current,
        whose ratio is the knob.
      - ``make vaux-sweep`` (VAUX plus and minus 30 mV in 5 mV steps at every
-       corner), recorded in ``doc/vaux_sweep.rst``. The replica sits -14.5,
-       +22.2 and +9.8 mV from the peak at tt, ss_cold and ff_hot, outside
-       5 mV, and this is listed as open.
+       corner) on the drawn core, recorded in ``doc/vaux_sweep.rst``. With
+       the I_REF share cut from 3.1 to 2.2 uA and the I_FALL share by a
+       tenth, the replica sits -0.2 and 0.0 mV from the peak at tt and
+       ff_hot, and +22.8 mV at ss_cold, where it gives 11.93 against 12.57
+       dBm. Both shares move VAUX least at ss_cold (the retune moved it
+       -5.4, -7.8 and -11.5 mV at ss_cold, tt and ff_hot), so no mix of them
+       reaches the ss_cold peak without leaving the other two. The peak at
+       tt stays under 6 dB of improvement because of the DP and DN wiring
+       (design failures, "Auxiliary improvement lost in the drawn core").
+       Listed as open.
    * - DR8
      - Setting each source to the open-circuit voltage of P reads 6 dB high.
      - minor
@@ -124,10 +138,11 @@ specification's limits, and runs in ``make test`` at the corners it lists.
        corners.
      - minor
      - Budget recomputed, with a falling share in I_TH as the knob.
-     - ``wake_threshold`` at tt, ss_cold and ff_hot. ``make crossings`` ran once
-       (recorded in ``doc/crossings.rst``). It missed conversion gain
-       (7.90 dB) and the comparator's trip at ff_hot_low, and both were met
-       in a rerun at that corner after the FR6 changes (8.05 dB, -0.53 mV).
+     - ``wake_threshold`` at tt, ss_cold and ff_hot. ``make crossings`` on
+       the current cells (recorded in ``doc/crossings.rst``) meets every row
+       at the four crossing corners. Its least margins are conversion gain
+       (8.12 dB) and the comparator's trip error (-0.73 mV), both at
+       ff_hot_low. The first run, on earlier cells, had missed both.
    * - DR14
      - G_m is nearer 1.85 mS, so the gain margin at the worst corner is
        1 to 1.5 dB.
@@ -195,7 +210,9 @@ sweep for the datasheet, is not built yet.
      - minor
      - A 2.5 ps largest step and reltol 1e-4 in iip3 and iip3_aux, where a
        halved step, a doubled record and a tenfold tighter reltol each move
-       the figure by 0.1 dB or less. Fixed.
+       the figure by 0.1 dB or less. The LO source now starts halfway up its
+       edge, so 200 ns of settling is enough, and one 5 MHz period is
+       recorded. Fixed.
      - The study is recorded in the design failures ("IIP3 moved by the
        simulator settings").
    * - FR5
@@ -203,8 +220,8 @@ sweep for the datasheet, is not built yet.
      - minor
      - Main devices of 40/0.15 and sense resistors of 3.33 kohm. Fixed, with
        8.49 dB at ff_hot on the extracted core, 0.49 dB over the limit. At
-       the crossing ff_hot_low (1.62 V) it was 7.90 dB, and 8.05 dB once the
-       IF links were lengthened for FR6, which load the mixer less.
+       the crossing ff_hot_low (1.62 V) it was 7.90 dB, 8.05 dB once the IF
+       links were lengthened for FR6, and 8.12 dB on the current cells.
      - ``conversion_gain`` on the extracted core at every corner.
    * - FR6
      - At -10 dBm every zero after a one read as one.

@@ -152,6 +152,23 @@ WAKE held through the zero after a strong burst
    8-bit pattern at -10 and -40 dBm at tt was clean (``signoff sim`` at one
    corner, /tmp/aldwake_runs/h1, burst2, burst3, pattern_m10 and pattern_m40).
 
+WAKE high for 1.5 us after the LO starts
+   The first whole-chain run over mismatch samples, with a -60 dBm carrier,
+   raised WAKE on nearly every sample from about 65 ns to 1.5 us. On ss_cold
+   sample 1, DET - DREF reached 96 mV and was back at 2.1 mV by 2 us, against
+   a trip near 14 mV. The testbench starts the LO at t = 0 from the operating
+   point, and on a mismatch sample that start steps the mixer's differential
+   output offset, which the 1 us IF links carry to the detector. Both LO
+   sources, the one that starts at -0.6 V and the one that starts halfway up
+   its edge, gave the same pulse. In the product the LO runs while the supply
+   comes up, and BGOOD holds WAKE low for about 10 us, so the quiet-wake
+   testbench now reads WAKE from 2 to 2.6 us and prints the start transient
+   apart. An LO that is started after BGOOD, as the later duty-cycled LO
+   enable will do, must hold WAKE low for about 2 us. The runs are the
+   first ``make wake-worst`` run, which became ``make wake-quiet``, and two
+   3 us reruns of ss_cold sample 1 in /tmp/aldwake_runs/me/wq_long (not
+   kept).
+
 Glitch on WAKE at the trip
    The first switched hysteresis current had its switch on the source side,
    and switching it kicked IB_CMP through the current source's gate
@@ -373,11 +390,54 @@ Auxiliary improvement lost in the drawn core
    8.61 dB, but the improvement rose only to 4.90 dB at tt (mismatch samples
    1 to 3: 5.31, 5.48 and 3.20 dB). The bars then carry their current
    through local interconnect, which the capacitance-only extraction does
-   not see, so the attempt was not taken into the product. The next step is
-   to move the DP and DN tracks to third metal in the main and quad rows,
-   with their spines on fourth metal. The runs are ``signoff run
-   signoff/aldwake_core.toml`` and ``signoff sim`` of iip3_aux and conv_gain
-   in a clone of the working tree, in /tmp/aldwake_runs/h2 and h4 (not kept).
+   not see, so the attempt was not taken into the product. The runs are
+   ``signoff run signoff/aldwake_core.toml`` and ``signoff sim`` of iip3_aux
+   and conv_gain in a clone of the working tree, in /tmp/aldwake_runs/h2 and
+   h4 (not kept).
+
+   A second attempt kept the generator's contact bars and moved the DP and
+   DN tracks to third metal, 0.3 um wide, with their spines on fourth metal
+   away from the SP and TP spines. Each unit is also turned so that a DP or
+   DN bar meets its own net or a dummy across the gap between units, which
+   keeps the common centroid. The metal change alone gave 42 fF, and the
+   turning 34.1 and 31.7 fF on DP and DN, and the improvement at tt rose to
+   5.02 dB. A third attempt, now in the product, adds the
+   local-interconnect bars of the first on every DP or DN side of a unit.
+   DP and DN fell to 22.0 and 20.2 fF, the drawn core's sign-off passed,
+   conversion gain at ff_hot rose from 8.68 to 8.82 dB, and the improvement
+   at tt is 5.92 dB (5.96 dB with the shorter record and the reduced
+   netlist). Bare bars on both sides of those units gave 19.8 and 18.1 fF
+   and 5.97 dB, with the other nets' current in local interconnect too, so
+   that variant was not taken. The same variant with DP and DN on the outer
+   tracks of each row had as much capacitance and gave 5.56 dB, so the
+   improvement does not follow the total alone. The runs are in
+   /tmp/aldwake_runs/h6 and me/a3_aux (not kept).
+
+   An extraction with resistance (parasitics = "rc") was tried on the third
+   attempt to see the bars' resistance. Its netlist, with 16,724 resistors,
+   did not finish the auxiliary-pair or the two-tone testbench in 30
+   minutes, nor the conversion-gain testbench in 36 minutes against 71 s
+   without resistance, so that check was not made. By estimate, local interconnect of about 12
+   ohm/sq over a bar of about 25 squares, fed from one end, puts about 100
+   ohm in series with each finger, which is 15 ohm at the main drain and
+   about 25 ohm at each quad device's source, small against the quad's
+   1/g_m of about 200 ohm.
+
+   A VAUX sweep on the third attempt (doc/vaux_sweep.rst) shows that no bias
+   recovers it. At tt the lower IM3 side peaks near +5 mV and the upper one
+   near -7 mV, and the lower of the two is at most 16.27 dBm, 0.07 dB above
+   the replica's own point. The upper side, at 20 MHz, is the one the wiring
+   capacitance spoils. A replica with two instead of three I_FALL fingers
+   (VAUX 15 mV lower at tt) moved the peak but not its height
+   (/tmp/aldwake_runs/me/a3_paf2, not kept). The replica's I_REF share was
+   then cut from 3.1 to 2.2 uA and its I_FALL share by a tenth, which put
+   VAUX on the peak at tt and ff_hot and raised IIP3 there by 0.08 and 0.09
+   dB (me/a3_vauxC, then ``make vaux-sweep``). At ss_cold the peak lies
+   22.8 mV lower, and neither share can reach it without leaving the
+   other corners, because both move VAUX least at ss_cold.
+   With that retune the drawn core's improvement at tt is 6.05 dB, 0.05 dB
+   over the limit, and its 15 mismatch samples give 4.55 to 8.10 dB
+   (me/aux_final, not kept).
 
 Testbenches
 -----------

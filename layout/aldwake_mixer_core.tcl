@@ -28,6 +28,11 @@ set ring_gap 0.6
 set group_gap 2.5
 set spine_width 0.5
 set track_width 0.6
+set raised_width 0.3
+# DP and DN run on third metal, with fourth-metal spines, because every
+# femtofarad on them costs the auxiliary pair's IIP3 improvement.
+set raised_nets {DP DN}
+set raised {}
 
 set top aldwake_mixer_core
 # Start from an empty cell
@@ -171,13 +176,26 @@ proc place {def x y} {
 }
 
 # Describe a single-finger MOSFET unit
-proc mos_unit {generator w l gate_side} {
+# A bare side keeps its contact bar in local interconnect only, which
+# keeps first metal away from the bar beside it. The generator puts the
+# drain on the left.
+proc mos_unit {generator w l gate_side {bare ""}} {
     set topc [expr {$gate_side eq "top"}]
-    lassign [device $generator w $w l $l nf 1 guard 0 topc $topc botc [expr {!$topc}]] def geometry
+    set options [list w $w l $l nf 1 guard 0 topc $topc botc [expr {!$topc}]]
+    if {$bare eq "left"} { lappend options viadrn 0 }
+    if {$bare eq "right"} { lappend options viasrc 0 }
+    lassign [device $generator {*}$options] def geometry
     set contacts [lsort -real -index 0 [layer_rects $geometry {ndiffc pdiffc}]]
     set metal [layer_rects $geometry {metal1 viali}]
     set bars {}
-    foreach contact $contacts { lappend bars [bounds [overlapping $metal $contact]] }
+    foreach contact $contacts side {left right} {
+        if {$side eq $bare} {
+            lassign $contact cx1 cy1 cx2 cy2
+            lappend bars [list [expr {$cx1 - 0.03}] $cy1 [expr {$cx2 + 0.03}] $cy2]
+        } else {
+            lappend bars [bounds [overlapping $metal $contact]]
+        }
+    }
     set gate [bounds [overlapping $metal [lindex [layer_rects $geometry polycont] 0]]]
     set diffusion [bounds [layer_rects $geometry {ndiff pdiff ndiffc pdiffc}]]
     return [dict create def $def bars $bars gate $gate diffusion $diffusion]
@@ -222,21 +240,72 @@ proc bar_via {x y} {
     rect via1 $x [expr {$y - 0.13}] [expr {$x + 0.26}] [expr {$y + 0.13}]
 }
 
+# Choose which way each unit faces
+# A unit may be drawn with its source on either side. The cheapest order
+# is kept, where a DP or DN bar facing another net's bar across the unit
+# gap costs one.
+proc facing {pattern devices tie} {
+    global raised_nets
+    set paths [dict create 0 [list 0 {} $tie]]
+    foreach tag $pattern {
+        set choices [list [list $tie $tie]]
+        if {$tag ne "D"} {
+            lassign [dict get $devices $tag] gate source drain
+            set choices [list [list $source $drain] [list $drain $source]]
+        }
+        set next [dict create]
+        foreach choice $choices state {0 1} {
+            if {$choice eq ""} { continue }
+            lassign $choice left right
+            set best {}
+            dict for {previous path} $paths {
+                lassign $path cost ends last
+                if {$left ne $last && ([lsearch $raised_nets $left] >= 0 || [lsearch $raised_nets $last] >= 0)} { incr cost }
+                if {$best eq "" || $cost < [lindex $best 0]} { set best [list $cost [linsert $ends end $choice] $right] }
+            }
+            dict set next $state $best
+        }
+        set paths $next
+    }
+    set best {}
+    dict for {state path} $paths {
+        if {$best eq "" || [lindex $path 0] < [lindex $best 0]} { set best $path }
+    }
+    return [lindex $best 1]
+}
+
+# Drop a contact and a via on a bare bar
+# The bar's current then runs in local interconnect to this one contact,
+# which only an extraction with resistance sees.
+proc pad_via {bar y} {
+    set x [expr {([lindex $bar 0] + [lindex $bar 2]) / 2.0}]
+    set y [on_grid $y]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    via viali $x $y 0.17
+    via via1 $x $y 0.26
+    return $x
+}
+
 # Draw one row of MOSFET units
 # Each tag of the pattern names a device {gate source drain}; tag D is a
 # dummy tied to the ring net. Two gate nets at most: the first is strapped
-# along the top, the second along the bottom.
+# along the top, the second along the bottom. Source tracks sit below drain
+# tracks, so spines reaching a row from below or above cross no raised track.
 proc mos_row {generator w l pattern devices tie xc y0} {
-    global unit_gap ring_side ring_end track_width
+    global unit_gap ring_side ring_end track_width raised_width raised_nets raised
     set gates {}
     set nets {}
-    foreach tag $pattern {
-        if {$tag eq "D"} { continue }
-        lassign [dict get $devices $tag] gate source drain
-        if {[lsearch $gates $gate] < 0} { lappend gates $gate }
-        foreach net [list $source $drain] {
+    foreach terminal {1 2} {
+        foreach tag $pattern {
+            if {$tag eq "D"} { continue }
+            set net [lindex [dict get $devices $tag] $terminal]
             if {$net ne $tie && [lsearch $nets $net] < 0} { lappend nets $net }
         }
+    }
+    foreach tag $pattern {
+        if {$tag eq "D"} { continue }
+        set gate [lindex [dict get $devices $tag] 0]
+        if {[lsearch $gates $gate] < 0} { lappend gates $gate }
     }
     set upper [mos_unit $generator $w $l top]
     set lower [mos_unit $generator $w $l bottom]
@@ -254,18 +323,27 @@ proc mos_row {generator w l pattern devices tie xc y0} {
 
     # Place the units
     set units {}
+    set faces [facing $pattern $devices $tie]
     for {set i 0} {$i < $count} {incr i} {
         set tag [lindex $pattern $i]
         set side top
         if {$tag ne "D" && [lindex [dict get $devices $tag] 0] eq [lindex $gates 1]} { set side bottom }
         set unit [expr {$side eq "top" ? $upper : $lower}]
+        set bare ""
+        if {$tag ne "D"} {
+            lassign [lindex $faces $i] left_net right_net
+            if {[lsearch $raised_nets $left_net] >= 0} { set bare left }
+            if {[lsearch $raised_nets $right_net] >= 0} { set bare right }
+            if {$bare ne ""} { set unit [mos_unit $generator $w $l $side $bare] }
+        }
         lassign [dict get $unit diffusion] ux1 uy1
         set ox [expr {$x1 + $ring_side + $i * $pitch - $ux1}]
         set oy [expr {$diffusion_bottom - $uy1}]
         place [dict get $unit def] $ox $oy
         set bars {}
         foreach bar [dict get $unit bars] { lappend bars [shift $bar $ox $oy] }
-        lappend units [dict create tag $tag side $side bars $bars gate [shift [dict get $unit gate] $ox $oy]]
+        lappend units [dict create tag $tag side $side bars $bars gate [shift [dict get $unit gate] $ox $oy] \
+            ends [lindex $faces $i] bare $bare]
     }
 
     # Strap the gates
@@ -298,8 +376,7 @@ proc mos_row {generator w l pattern devices tie xc y0} {
             }
             continue
         }
-        lassign [dict get $devices $tag] gate source drain
-        foreach bar [list $left $right] net [list $source $drain] {
+        foreach bar [list $left $right] net [dict get $unit ends] {
             if {$net ne $tie} { continue }
             if {!$bottom_free} { error "row with two gate nets cannot tie $net" }
             rect m1 [lindex $bar 0] [expr {$y1 - 0.115}] [lindex $bar 2] [lindex $bar 1]
@@ -318,22 +395,37 @@ proc mos_row {generator w l pattern devices tie xc y0} {
     set index 0
     foreach net $nets {
         set ty [expr {$diffusion_bottom + ([lindex $bar 1] - $dy1) + 0.2 + ($index + 0.5) * $track_pitch}]
+        set up [expr {[lsearch $raised_nets $net] >= 0}]
         set xs {}
+        set pads {}
         foreach unit $units {
             set tag [dict get $unit tag]
             if {$tag eq "D"} { continue }
-            lassign [dict get $devices $tag] gate source drain
             lassign [dict get $unit bars] left right
-            if {$source eq $net} {
-                bar_via [expr {[lindex $left 2] - 0.26}] $ty
-                lappend xs [lindex $left 2]
-            }
-            if {$drain eq $net} {
-                bar_via [lindex $right 0] $ty
-                lappend xs [lindex $right 0]
+            lassign [dict get $unit ends] left_net right_net
+            foreach contact [list $left $right] contact_net [list $left_net $right_net] side {left right} {
+                if {$contact_net ne $net} { continue }
+                if {[dict get $unit bare] eq $side} {
+                    set vx [pad_via $contact $ty]
+                } else {
+                    set vx [expr {$side eq "left" ? [lindex $contact 2] - 0.13 : [lindex $contact 0] + 0.13}]
+                    bar_via [expr {$vx - 0.13}] $ty
+                }
+                lappend xs [lindex $contact [expr {$side eq "left" ? 2 : 0}]]
+                if {$up} {
+                    via2 $vx $ty
+                    lappend pads $vx
+                }
             }
         }
-        segment $net $ty [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $track
+        if {$up} {
+            set tx1 [expr {[tcl::mathfunc::min {*}$pads] - 0.2}]
+            set tx2 [expr {[tcl::mathfunc::max {*}$pads] + 0.2}]
+            hwire m3 $tx1 $tx2 $ty $raised_width
+            lappend raised [list $net $ty $tx1 $tx2]
+        } else {
+            segment $net $ty [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $track
+        }
         incr index
     }
 
@@ -554,13 +646,14 @@ foreach pin $cap_pins {
 
 # Place the spines
 step "routing"
-# DP, SP and TP sit inside the auxiliary row, IFP just inside the quad row,
-# each mirrored for the other side.
+# SP and TP sit inside the auxiliary row, IFP just inside the quad row,
+# each mirrored for the other side. The fourth-metal DP spine stays clear
+# of all of them.
 set aux_x [lindex $aux_box 2]
 set quad_x [lindex $quad_box 2]
 set spines [dict create \
-    DP [expr {-$aux_x + 1.0}] DN [expr {$aux_x - 1.0}] \
-    SP [expr {-$aux_x + 2.0}] SN [expr {$aux_x - 2.0}] \
+    DP -3.0 DN 3.0 \
+    SP [expr {-$aux_x + 1.0}] SN [expr {$aux_x - 1.0}] \
     TP [expr {-$aux_x + 3.0}] TN [expr {$aux_x - 3.0}] \
     IFP [expr {-$quad_x + 1.0}] IFN [expr {$quad_x - 1.0}] \
     LG [expr {[lindex $load_boxes 0 0] + 1.0}] \
@@ -568,13 +661,15 @@ set spines [dict create \
     CM 0.0 CMO 1.0 X -1.0 TAIL -2.0 NB 2.0 IB_CM -3.0 VDD 3.0]
 
 # Join the rings to the supply spines
-foreach {net boxes} [list VSS [list $quad_box $sense_box] VDD [list [lindex $load_boxes end] $amp_load_box]] {
+# VSS takes only the top of the quad ring, so its spine stays off the quad's DP track.
+set ring_edges [dict create \
+    VSS [list [lindex $quad_box 3] [lindex $sense_box 1] [lindex $sense_box 3]] \
+    VDD [list [lindex $load_boxes end 1] [lindex $load_boxes end 3] [lindex $amp_load_box 1] [lindex $amp_load_box 3]]]
+dict for {net edges} $ring_edges {
     set sx [dict get $spines $net]
-    foreach box $boxes {
-        foreach ry [list [lindex $box 1] [lindex $box 3]] {
-            via1 $sx $ry
-            lappend segments [list $net $ry [expr {$sx - 0.2}] [expr {$sx + 0.2}] 0.4]
-        }
+    foreach ry $edges {
+        via1 $sx $ry
+        lappend segments [list $net $ry [expr {$sx - 0.2}] [expr {$sx + 0.2}] 0.4]
     }
 }
 
@@ -613,6 +708,23 @@ foreach net [dict keys $spine_y] {
     }
     vwire m3 $sx [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}] $spine_width
 }
+
+# Join the raised tracks on fourth metal
+set raised_y [dict create]
+foreach item $raised {
+    lassign $item net y x1 x2
+    set sx [dict get $spines $net]
+    if {$sx < $x1 || $sx > $x2} { error "$net spine misses its track at [fmt $y]" }
+    via3 $sx $y
+    dict lappend raised_y $net $y
+}
+foreach net [dict keys $raised_y] {
+    set ys [dict get $raised_y $net]
+    vwire m4 [dict get $spines $net] [expr {[tcl::mathfunc::min {*}$ys] - 0.22}] \
+        [expr {[tcl::mathfunc::max {*}$ys] + 0.22}] $raised_width
+}
+
+# Run the channel tracks
 foreach net $channel_nets {
     set xs [dict get $channel_x $net]
     hwire m4 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [dict get $track_y $net] 0.5
@@ -641,6 +753,10 @@ foreach net [dict keys $spine_y] {
     if {[dict exists $track_y $net]} { lappend ys [dict get $track_y $net] }
     set sx [dict get $spines $net]
     lappend m3_items [list $net [expr {$sx - 0.25}] [tcl::mathfunc::min {*}$ys] [expr {$sx + 0.25}] [tcl::mathfunc::max {*}$ys]]
+}
+foreach item $raised {
+    lassign $item net y x1 x2
+    lappend m3_items [list $net $x1 [expr {$y - $raised_width / 2.0}] $x2 [expr {$y + $raised_width / 2.0}]]
 }
 check_shorts $m3_items "m3 spines" 0.3
 

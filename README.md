@@ -84,8 +84,9 @@ netlist). `make layout-plot` redraws `doc/aldwake_mixer_core_layout.png`.
 `make corners` runs every bench at every corner with the mismatch samples.
 `make crossings` runs the shortest block benches at the crossing corners
 (`doc/crossings.rst` holds a recorded run). `make vaux-sweep` sweeps the
-auxiliary gate bias (recorded in `doc/vaux_sweep.rst`), and `make wake-worst`
-runs the wake bench on the worst no-RF mismatch sample. `make model` and
+auxiliary gate bias (recorded in `doc/vaux_sweep.rst`), and `make wake-quiet`
+runs the quiet whole chain over mismatch samples (recorded in
+`doc/wake_quiet.rst`). `JOBS=N` sets the parallel runs of the last two. `make model` and
 `make testmode` stop with a message, because those parts are not built yet.
 
 ## Files
