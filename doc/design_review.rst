@@ -131,8 +131,10 @@ specification's limits, and runs in ``make test`` at the corners it lists.
      - minor
      - The budget includes them, and faults aim at short benches.
      - Per-bench times are taken from the run folders of a whole
-       ``signoff run`` (the longest single run is the 8-bit pattern, 5 to 7
-       minutes depending on load; the 93 threshold runs take the most CPU time in all).
+       ``signoff run``. The clean-clone run of commit 2703cf5 took 25 min 49 s
+       on 8 cores and 197 CPU-minutes. The two-tone runs (33) take 55 and the
+       threshold runs (93) 52 CPU-minutes, and the longest single run is the
+       8-bit pattern (251 s).
    * - DR13
      - Threshold current and detector law move together by about 4 dB over
        corners.
@@ -158,8 +160,9 @@ specification's limits, and runs in ``make test`` at the corners it lists.
        string, at about 0.4 mA more supply current.
      - ``aux_replica_match`` at every corner, and ``iip3_mismatch`` (15
        fixed-seed mismatch samples of the two-tone IIP3 at tt and ss_cold).
-       ``iip3_aux_mismatch`` (15 samples at tt) gives 5.51 to 10.41 dB on
-       the schematic, with two samples below 6 dB, and is listed as open.
+       ``iip3_aux_mismatch`` (15 samples at tt) gives 4.55 to 8.10 dB on
+       the extracted core, with nine samples below 6 dB, and 5.52 to 9.07 dB
+       on the schematic, with three. It is listed as open.
 
 Review of the first cut
 -----------------------

@@ -21,33 +21,36 @@ the envelope into WAKE. It works from 1.62 to 1.98 V and from -40 to 105 C.
 ## Results
 
 The mixer core is drawn (`layout/aldwake_mixer_core.tcl`), and every row whose
-testbench instantiates it simulates its extracted netlist. The other blocks are
-schematics with estimated wire loads. The figures below are from `make test` in
-a clean clone of commit 41d14b9 (run ``ci-41d14b9``), unless a row names another
-run. `signoff run signoff/aldwake_core.toml` ended SIGNOFF PASS there (DRC, LVS
-with 34 devices and 14 ports, and the core's IIP3 on the extracted core). The
-corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and
-ff_hot (ff, 1.98 V, 105 C, low R and C).
+testbench instantiates it simulates its extracted netlist, with the units of each
+transistor merged (`make netlist`). The other blocks are schematics with
+estimated wire loads. The figures below are from `make test` in a clean clone of
+commit 2703cf5 (run ``ci-2703cf5``, 25 min 49 s on 8 cores), unless a row names
+another run. `signoff run signoff/aldwake_core.toml` ended SIGNOFF PASS there
+(DRC, LVS with 34 devices and 14 ports, and the core's IIP3 on the extracted
+core). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and
+C) and ff_hot (ff, 1.98 V, 105 C, low R and C).
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
-| conversion gain | at least 8 dB | 10.28 dB | 10.90 dB | 8.68 dB | extracted core | met |
-| IIP3 | at least 0 dBm | 13.85 dBm | 10.06 dBm | 15.18 dBm | extracted core | met |
-| IIP3, stretch | at least 6 dBm | 13.85 dBm | 10.06 dBm | 15.18 dBm | extracted core | met |
-| IIP3 over 15 mismatch samples | at least 0 dBm | 12.50 to 14.65 dBm | 7.47 to 10.88 dBm | | extracted core | met |
-| IIP3 improvement by the auxiliary pair | at least 6 dB at tt, schematic | 3.77 dB extracted, 8.50 dB schematic (1) | | | both | open |
+| conversion gain | at least 8 dB | 10.30 dB | 10.96 dB | 8.67 dB | extracted core | met |
+| IIP3 | at least 0 dBm | 16.28 dBm | 11.93 dBm | 15.70 dBm | extracted core | met |
+| IIP3, stretch | at least 6 dBm | 16.28 dBm | 11.93 dBm | 15.70 dBm | extracted core | met |
+| IIP3 over 15 mismatch samples | at least 0 dBm | 13.13 to 17.57 dBm | 10.02 to 12.60 dBm | | extracted core | met |
+| IIP3 improvement by the auxiliary pair | at least 6 dB at tt, schematic | 6.05 dB extracted, 7.45 dB schematic (1) | | | both | met |
+| the same over 15 mismatch samples | at least 6 dB | 4.55 to 8.10 dB (9 below) | | | extracted core | open |
 | DSB noise figure estimate, stretch | at most 20 dB | 22.2 dB | 21.2 dB | 23.6 dB | extracted core (2) | missed |
-| wake latency at -40 dBm | at most 0.5 us | 0.073 us | 0.083 us | 0.072 us | extracted core | met |
-| WAKE peak in -60 dBm | at most 10% of VDD | 4e-8 % | 6e-8 % | 2e-7 % | extracted core | met |
+| wake latency at -40 dBm | at most 0.5 us | 0.071 us | 0.082 us | 0.071 us | extracted core | met |
+| WAKE peak in -60 dBm | at most 10% of VDD | 4e-8 % | 4e-8 % | 2e-7 % | extracted core | met |
 | bit errors after the step, and in the 8-bit pattern | 0 | 0 | 0 | 0 | extracted core | met |
-| composed threshold, mean and 3 sigma of 30 samples | -56 to -44 dBm | -52.9 to -48.7 dBm | -54.5 to -48.7 dBm | -49.0 to -46.6 dBm | extracted core | met |
-| supply current | at most 2.8 mA at tt | 2.08 mA | | | extracted core | met |
-| mixer headroom, least V_DS - V_DSAT | at least 50 mV | 124 mV | 72 mV | 103 mV | extracted core | met |
+| composed threshold, mean and 3 sigma of 30 samples | -56 to -44 dBm | -53.0 to -48.7 dBm | -54.6 to -48.7 dBm | -49.0 to -46.6 dBm | extracted core | met |
+| supply current | at most 2.8 mA at tt | 2.07 mA | | | extracted core | met |
+| mixer headroom, least V_DS - V_DSAT | at least 50 mV | 117 mV | 73 mV | 98 mV | extracted core | met |
 
-(1) The schematic figure is from `signoff sim signoff/aldwake.toml iip3_aux
---corner tt --schematic`. signoff holds the row on the extracted core, where
-the quad's source nodes carry about 47 fF of wiring each and the improvement
-is lost. The row is listed in `signoff/pending`.
+(1) signoff holds the row on the extracted core, where it is met by 0.05 dB.
+The schematic figure is from `signoff sim signoff/aldwake.toml iip3_aux
+--corner tt --schematic` on commit 2703cf5 (run ``aux_sch_final``), whose 15
+mismatch samples give 5.52 to 9.07 dB. The quad's source nodes carry about
+21 fF of wiring each in the drawn core, which costs most of the difference.
 (2) An estimate from .noise with the quad in each static state, with the
 transfer taken at 915 MHz and the transconductor's flicker terms dropped.
 
