@@ -94,10 +94,11 @@ specification's limits, and runs in ``make test`` at the corners it lists.
        ff_hot, and +22.8 mV at ss_cold, where it gives 11.93 against 12.57
        dBm. Both shares move VAUX least at ss_cold (the retune moved it
        -5.4, -7.8 and -11.5 mV at ss_cold, tt and ff_hot), so no mix of them
-       reaches the ss_cold peak without leaving the other two. The peak at
-       tt stays under 6 dB of improvement because of the DP and DN wiring
-       (design failures, "Auxiliary improvement lost in the drawn core").
-       Listed as open.
+       reaches the ss_cold peak without leaving the other two. Three
+       recorded attempts and that analysis show the ss_cold peak out of
+       reach of the replica's shares. The peak at tt gives 6.05 dB of
+       improvement, limited by the DP and DN wiring (design failures,
+       "Auxiliary improvement lost in the drawn core"). Listed as open.
    * - DR8
      - Setting each source to the open-circuit voltage of P reads 6 dB high.
      - minor

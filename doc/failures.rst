@@ -434,7 +434,12 @@ Auxiliary improvement lost in the drawn core
    VAUX on the peak at tt and ff_hot and raised IIP3 there by 0.08 and 0.09
    dB (me/a3_vauxC, then ``make vaux-sweep``). At ss_cold the peak lies
    22.8 mV lower, and neither share can reach it without leaving the
-   other corners, because both move VAUX least at ss_cold.
+   other corners, because both move VAUX least at ss_cold. A third attempt
+   traded the I_REF share for I_FALL (0.5 uA of I_REF, four I_FALL fingers)
+   and moved VAUX by +6.0, +4.5 and +0.3 mV at ss_cold, tt and ff_hot, so
+   the opposite trade moves ss_cold only 1.5 mV more than tt a step, and
+   putting ss_cold on its peak would take it about 15 steps, far from the
+   other two peaks (me/v3_sweep, not kept).
    With that retune the drawn core's improvement at tt is 6.05 dB, 0.05 dB
    over the limit, and its 15 mismatch samples give 4.55 to 8.10 dB
    (me/aux_final, not kept).
