@@ -5,6 +5,8 @@ import re
 import sys
 from pathlib import Path
 
+from rst_table import simple_table
+
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 FOLDER = re.compile(r"^(?P<corner>[a-z_]+)_vaux_offset_mv_(?P<offset>-?[0-9.]+)$")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -82,11 +84,8 @@ def main():
             value = table[corner].get(offset, (None, None))[0]
             row.append("missing" if value is None else f"{value:.2f}")
         rows.append(row)
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines += [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    lines += [rule, "", "Replica against the peak", "------------------------", ""]
+    lines += simple_table(header, rows)
+    lines += ["", "Replica against the peak", "------------------------", ""]
 
     summary_header = ["corner", "replica VAUX (mV)", "IIP3 at replica (dBm)", "peak offset (mV)",
                       "peak IIP3 (dBm)", "replica less peak (mV)", "peak from"]
@@ -101,11 +100,7 @@ def main():
         summary.append([corner, "missing" if vaux is None else f"{vaux:.1f}", f"{points[0.0]:.2f}",
                         f"{where:+.1f}", f"{best:.2f}", f"{-where:+.1f}", method])
         print(f"vaux_sweep: {corner} replica {-where:+.1f} mV from the peak of {best:.2f} dBm", flush=True)
-    widths = [max(len(cell) for cell in column) for column in zip(summary_header, *summary)]
-    rule = "  ".join("=" * width for width in widths)
-    lines += [rule, "  ".join(cell.ljust(width) for cell, width in zip(summary_header, widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in summary]
-    lines += [rule, ""]
+    lines += simple_table(summary_header, summary) + [""]
     if missing:
         lines += ["Runs that gave no IIP3: " + ", ".join(missing) + ".", ""]
 

@@ -1,31 +1,19 @@
 #!/usr/bin/env python3
 # Quiet wake over mismatch samples
-import math
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+from rst_table import simple_table
+from spice_deck import SimulationError, read_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/aldwake.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 BUILD = ROOT / "build" / "wake_quiet"
 RECORD = ROOT / "doc" / "wake_quiet.rst"
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NAMES = ("quiet_peak_pct", "start_peak_pct", "quiet_det_mv")
 LIMIT_PCT = 10.0
-
-
-def figures(path):
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return found
 
 
 def simulate(corner, samples, out, jobs):
@@ -39,10 +27,10 @@ def read_sample(out, corner, sample):
     path = out / "spec" / "wake_quiet" / f"{corner}_sample_{sample}" / "run.log"
     if not path.exists():
         return None
-    found = figures(path)
-    if not all(name in found and math.isfinite(found[name]) for name in NAMES):
+    try:
+        return read_figures(path.read_text(errors="replace"), NAMES)
+    except SimulationError:
         return None
-    return found
 
 
 def main():
@@ -79,11 +67,7 @@ def main():
         rows.append([corner, str(len(results)), f"{peak:.4g}", f"{det:.3f}", str(high), str(start)])
         print(f"wake-quiet: {corner} largest WAKE {peak:.4g} % of VDD, {high} samples over "
               f"{LIMIT_PCT:g}%, {start} high during the start", flush=True)
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines += [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)) for row in rows]
-    lines += [rule, ""]
+    lines += simple_table(header, rows) + [""]
     if missing:
         lines += ["Runs that gave no figure: " + ", ".join(missing) + ".", ""]
     RECORD.write_text("\n".join(lines) + "\n")
