@@ -9,16 +9,22 @@ JOBS ?= 2
 RF_DBM := $(patsubst %dBm,%,$(RF))
 PATTERN_RUNS := build/signoff/aldwake.sim.pattern/spec/pattern
 
-.PHONY: layout-plot typ corners crossings vaux-sweep test unit signoff layout netlist extract model testmode help wake-quiet
+.PHONY: layout-plot typ corners crossings vaux-sweep test unit signoff layout netlist extract model testmode help wake-quiet iip3-sweep temperature-sweep threshold-plot typ-doc
 
 help:
 	@echo "make typ RF=-40dBm   8-bit pattern on the whole chain at typical, with a plot"
 	@echo "make corners         every bench at every corner, with the mismatch samples"
 	@echo "make vaux-sweep      IIP3 against the VAUX offset at every corner, into doc/vaux_sweep.rst"
+	@echo "make model CORNER=tt  fit the real-number model from block simulations, into build/model/"
+	@echo "make iip3-sweep      two tones from -35 to -10 dBm at every corner, into doc/iip3_sweep.rst"
+	@echo "make temperature-sweep  gain and IIP3 from -40 to 105 C at typical, into doc/temperature_sweep.rst"
+	@echo "make threshold-plot  the threshold samples of a sign-off run, into doc/threshold_distribution.png"
+	@echo "make typ-doc         make typ, then copy its plot into doc/typ_pattern.png"
 	@echo "make crossings       the shortest block benches at the crossing corners"
 	@echo "make layout extract  draw, check and extract the mixer core"
 	@echo "make netlist         draw and extract the mixer core, and merge its transistor units"
 	@echo "make test            unit tests, the layout, then the whole sign-off run"
+	@echo "make testmode        the test logic's bench, reset test and flow on sky130hd"
 	@echo "make wake-quiet      quiet wake over mismatch samples of the whole chain, into doc/wake_quiet.rst"
 
 # Run the pattern at typical
@@ -44,6 +50,33 @@ vaux-sweep: netlist
 	mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) vaux_sweep --at vaux_offset_mv=$(VAUX_OFFSETS) --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/vaux_sweep
 	python3 scripts/vaux_sweep.py build/vaux_sweep doc/vaux_sweep.rst
+
+# Sweep the two-tone power at every corner
+# signoff sim exits 1 when a row misses at a power other than the specification's
+# (headroom and IIP3 at -10 dBm), so only its exit 2 stops the recipe. The script
+# fails on any run that printed no line levels.
+IIP3_POWERS := -35,-32.5,-30,-27.5,-25,-22.5,-20,-17.5,-15,-12.5,-10
+iip3-sweep: $(PYTHON) netlist
+	rm -rf build/iip3_sweep
+	status=0; $(SIGNOFF) sim $(CONFIG) iip3 --at power_dbm=$(IIP3_POWERS) --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/iip3_sweep || status=$$?; test $$status -le 1
+	$(PYTHON) scripts/iip3_sweep.py build/iip3_sweep doc/iip3_sweep.rst doc/iip3_sweep.png
+
+# Sweep the temperature at typical
+TEMPERATURES := -40,-10,27,60,105
+temperature-sweep: $(PYTHON) netlist
+	rm -rf build/temperature_sweep
+	status=0; $(SIGNOFF) sim $(CONFIG) conv_gain iip3 --at temp=$(TEMPERATURES) --corner tt --samples 0 -j $(JOBS) --out build/temperature_sweep || status=$$?; test $$status -le 1
+	$(PYTHON) scripts/temperature_sweep.py build/temperature_sweep doc/temperature_sweep.rst doc/temperature_sweep.png
+
+# Plot the threshold samples of a sign-off run
+THRESHOLD_RUN ?= build/signoff/aldwake
+threshold-plot: $(PYTHON)
+	$(PYTHON) scripts/plot_threshold.py $(THRESHOLD_RUN) doc/threshold_distribution.png
+
+# Copy the typical pattern plot into the documents
+typ-doc: RF_DBM = -40
+typ-doc: typ
+	cp build/typ_pattern.png doc/typ_pattern.png
 
 # Run quiet wake over mismatch samples
 QUIET_SAMPLES ?= 10
@@ -102,8 +135,17 @@ netlist: layout
 extract: netlist
 	$(SIGNOFF) run $(CORE_CONFIG)
 
-model:
-	@echo "make model: the real-number model is not built yet (listed in signoff/pending)"; exit 1
+# Fit the real-number model at one corner
+CORNER ?= tt
+model: netlist
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+	cp build/model/$(CORNER)/spec/model/$(CORNER)/model_parameters.svh build/model/aldwake_model_$(CORNER).svh
+	cp build/model/$(CORNER)/spec/model/$(CORNER)/model_parameters.csv build/model/aldwake_model_$(CORNER).csv
 
+# Run the test logic's bench, reset test and flow
+TESTMODE_OUT ?= build/testmode
 testmode:
-	@echo "make testmode: the test logic is not built yet (listed in signoff/pending)"; exit 1
+	$(SIGNOFF) sim $(CONFIG) testmode testmode_flow --out $(TESTMODE_OUT); status=$$?; \
+	  grep -h '^case \|^phase \|^testmode_flow: ' $(TESTMODE_OUT)/spec/testmode/tt/command.log \
+	    $(TESTMODE_OUT)/spec/testmode_flow/tt/command.log; \
+	  exit $$status

@@ -13,7 +13,8 @@ Xbias vdd 0 vgm vaux vlob vocm vifcm vdcm bgood ibcm ibif ibdet ibcmp ibth aldwa
 
 * Drive two tones of -20 dBm at 915 and 920 MHz
 .param power_dbm = -20
-.param emf = {sqrt(200 * 1e-3 * pow(10, power_dbm / 10))}
+.param tone_dbm = {power_dbm}
+.param emf = {sqrt(200 * 1e-3 * pow(10, tone_dbm / 10))}
 Xrf rfp rfn bench_rf_two_tone emf={emf}
 Xlo lop lon bench_lo_source
 
@@ -105,6 +106,10 @@ let im3_low = db(mag(vif[1]))
 let fund_low = db(mag(vif[2]))
 let fund_high = db(mag(vif[3]))
 let im3_high = db(mag(vif[4]))
+echo "im3_low_dbv = $&im3_low"
+echo "fund_low_dbv = $&fund_low"
+echo "fund_high_dbv = $&fund_high"
+echo "im3_high_dbv = $&im3_high"
 
 * Extrapolate each side and keep the lower
 * The tone power is taken from the source's own 915 MHz line.

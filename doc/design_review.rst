@@ -124,8 +124,16 @@ specification's limits, and runs in ``make test`` at the corners it lists.
        counts a WAKE already high at the window's opening.
      - minor
      - Count assertions, ignore a WAKE high at the opening, and test with
-       isolated ones.
-     - The test logic is not built yet.
+       isolated ones. An assertion counts only once the synchronised WAKE
+       has been seen low inside the window.
+     - ``testmode_bench`` (Icarus, with the model as the chain). A WAKE high
+       when TESTEN rises is not counted (10 of 10 later ones). A dropped
+       bit at the end of a run of ones leaves the count unchanged, the
+       documented blind spot. A drop inside a run does not, because WAKE
+       falls for the dropped bit and the run splits in two, so the count
+       rises by one (16 against 14). The testbench prints both as blind
+       spots. The planted fault ``testmode_wake_high_counted`` counts a
+       WAKE high at the opening and is caught.
    * - DR12
      - The CI time left out the wake bench at three corners, the supply
        current, fault reruns, extraction and the flow.
@@ -170,8 +178,7 @@ Review of the first cut
 
 The landed first cut was read as netlists and testbenches and simulated at
 single corners. Each case below was measured on the first cut. FR1 is also
-the second review's case 2 (SR2), and FR2 its case 3 (SR3). FR4, the IIP3
-sweep for the datasheet, is not built yet.
+the second review's case 2 (SR2), and FR2 its case 3 (SR3).
 
 .. list-table::
    :header-rows: 1
@@ -219,6 +226,23 @@ sweep for the datasheet, is not built yet.
        recorded. Fixed.
      - The study is recorded in the design failures ("IIP3 moved by the
        simulator settings").
+   * - FR4
+     - Between -25 and -15 dBm the IM3 lines grew about 1.1 dB per dB at
+       tt, so the specification's -20 dBm point sat in the MDS sweet spot,
+       and the extrapolation at -30 dBm gave about 12 dBm.
+     - minor
+     - None in the circuit. The case is not seen on the current design
+       with the core extracted. The IM3 slope at -20 dBm is 3.44, 3.50 and
+       3.15 dB per dB at tt, ss_cold and ff_hot, and the IIP3 at -30 dBm
+       (16.70, 12.32 and 15.75 dBm) lies within 0.42 dB of the figure at
+       -20 dBm. Above -20 dBm the slope rises past 3, and the least mixer
+       headroom falls below zero from -15 dBm at ss_cold and from -12.5 dBm
+       at tt.
+     - ``make iip3-sweep`` (two tones from -35 to -10 dBm in 2.5 dB steps
+       at every corner, with the IIP3 testbench's settings), recorded in
+       ``doc/iip3_sweep.rst`` and plotted in the datasheet. Below -30 dBm
+       the IM3 lines lie more than 90 dB under the tones, and a tenfold
+       tighter reltol moved the IIP3 by 0.75 dB at -35 dBm.
    * - FR5
      - Conversion gain at ff_hot was 8.30 dB against 8 before extraction.
      - minor

@@ -476,3 +476,44 @@ Extracted core slower than its schematic
    its capacitance with Magic's own extraction. On the two-tone testbench
    at tt the reduced netlist gave 13.871 against 13.848 dBm, in half the
    time (/tmp/aldwake_runs/me/red_test and t_ext, not kept).
+
+IIP3 testbench refused a power sweep
+   ``signoff sim --at power_dbm=...`` refused the two-tone testbench,
+   because the tone power appeared only inside the expression for the source
+   EMF. The deck now derives ``tone_dbm`` from ``{power_dbm}``, as the
+   pattern testbench derives its burst level, and also prints the line
+   levels that ``make iip3-sweep`` plots. The circuit and the simulator
+   settings are unchanged, and the figure at -20 dBm is the same 16.28 dBm
+   at tt.
+
+IIP3 sweep missing rows away from -20 dBm
+   ``signoff sim`` exits 1 on the sweep, because rows miss at tone powers
+   other than the specification's. The least mixer headroom falls below
+   50 mV from -15 dBm at ss_cold and from -12.5 dBm at tt, and reaches
+   0.19 mV at -10 dBm at ff_hot. The sweep recipes accept exit 1, stop on
+   exit 2, and fail on any run that printed no line levels.
+
+IIP3 sweep unconverged at its low end
+   Below -30 dBm the IM3 products lie more than 90 dB under the
+   fundamentals. Two tt points rerun with reltol 1e-5 moved the IIP3 by
+   0.15 dB at -30 dBm and 0.75 dB at -35 dBm, so the lowest points of
+   ``doc/iip3_sweep.rst`` are estimates.
+
+Threshold plot found no sample logs
+   The first threshold reader looked for each sample's ``run.log``, but a
+   command bench writes ``command.log``. The reader takes ``command.log``,
+   and checks the samples against the 3-sigma pair in ``spec/values.csv``.
+
+Test logic
+----------
+
+Every output sample read as unknown
+   The first testbench run reported every sample of TDO and TDO_VALID as
+   unknown, while both outputs were 0. Icarus 13's ``$isunknown`` returns 1
+   for a concatenation of nets, which a three-line test reproduces. Each
+   output is checked with its own ``$isunknown`` in both testbenches.
+
+Mid-shift case read three bits instead of four
+   The testbench read the monitor's bit count on the same falling TCLK edge
+   at which the monitor samples TDO, which is a race. The count is read one
+   falling edge later, when TDO_VALID is already low.

@@ -1,0 +1,1 @@
+cd tt_temp_105.0 && ngspice -b run.sp

@@ -89,17 +89,27 @@ netlist). `make layout-plot` redraws `doc/aldwake_mixer_core_layout.png`.
 (`doc/crossings.rst` holds a recorded run). `make vaux-sweep` sweeps the
 auxiliary gate bias (recorded in `doc/vaux_sweep.rst`), and `make wake-quiet`
 runs the quiet whole chain over mismatch samples (recorded in
-`doc/wake_quiet.rst`). `JOBS=N` sets the parallel runs of the last two. `make model` and
-`make testmode` stop with a message, because those parts are not built yet.
+`doc/wake_quiet.rst`). `JOBS=N` sets the parallel runs of the last two.
+
+`make model CORNER=tt` fits the real-number model (`model/aldwake_model.sv`)
+from block simulations at one corner, runs it in Icarus beside the
+transistors, and leaves the fitted parameters in
+`build/model/aldwake_model_tt.svh` and `.csv`. `make testmode` runs the test
+logic's self-checking testbench around the model, its reset test and the
+stock OpenROAD flow on sky130hd, and prints each case. `make iip3-sweep` and
+`make temperature-sweep` record the datasheet's sweeps in `doc/`, and
+`make threshold-plot` plots the threshold samples of a sign-off run.
 
 ## Files
 
 | path | contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the levels above (`aldwake_mixer`, `aldwake_top`) |
+| `model/` | the real-number model of the chain |
+| `rtl/`, `flow/` | the test logic and its flow configuration on sky130hd |
 | `layout/` | the Magic script that draws the mixer core |
-| `benches/` | ngspice testbenches, one a figure group, the bench sources and the crossing corners |
-| `scripts/` | the composed threshold, the noise estimate, the bias loop bench, the extraction's reduction, the sweeps and the plots |
+| `benches/` | ngspice testbenches, one a figure group, the bench sources and the crossing corners; the model fit's decks and the test logic's testbenches |
+| `scripts/` | the composed threshold, the noise estimate, the bias loop bench, the model fit, the test logic's runs, the extraction's reduction, the sweeps and the plots |
 | `signoff/` | the sign-off configurations, the specification's limits and the open items |
 | `doc/` | design review cases, design failures, recorded sweeps and the layout plot |
 | `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
