@@ -98,7 +98,8 @@ specification's limits, and runs in ``make test`` at the corners it lists.
        recorded attempts and that analysis show the ss_cold peak out of
        reach of the replica's shares. The peak at tt gives 6.05 dB of
        improvement, limited by the DP and DN wiring (design failures,
-       "Auxiliary improvement lost in the drawn core"). Listed as open.
+       "Auxiliary improvement lost in the drawn core"). It stays listed in
+       ``signoff/pending`` as out of reach at ss_cold.
    * - DR8
      - Setting each source to the open-circuit voltage of P reads 6 dB high.
      - minor
@@ -126,7 +127,8 @@ specification's limits, and runs in ``make test`` at the corners it lists.
      - Count assertions, ignore a WAKE high at the opening, and test with
        isolated ones. An assertion counts only once the synchronised WAKE
        has been seen low inside the window.
-     - ``testmode_bench`` (Icarus, with the model as the chain). A WAKE high
+     - ``testmode_bench`` (Icarus, with the model as the chain, run
+       ``ci-ec7391a``). A WAKE high
        when TESTEN rises is not counted (10 of 10 later ones). A dropped
        bit at the end of a run of ones leaves the count unchanged, the
        documented blind spot. A drop inside a run does not, because WAKE
@@ -140,10 +142,16 @@ specification's limits, and runs in ``make test`` at the corners it lists.
      - minor
      - The budget includes them, and faults aim at short benches.
      - Per-bench times are taken from the run folders of a whole
-       ``signoff run``. The clean-clone run of commit 2703cf5 took 25 min 49 s
-       on 8 cores and 197 CPU-minutes. The two-tone runs (33) take 55 and the
-       threshold runs (93) 52 CPU-minutes, and the longest single run is the
-       8-bit pattern (251 s).
+       ``signoff run``. The clean-clone run of commit ec7391a took 37 min
+       34 s on 8 cores, of which the specification's runs took 34.4 min
+       and the faults 2.4 min. Its runs add up to 274 minutes of wall time
+       under full load. The two-tone runs (33) take 75, the threshold runs
+       (93) 75 and the auxiliary-pair runs (16) 48 minutes. The model fit
+       takes 6.5, the test logic's flow 2.4 and its testbenches 0.8
+       minutes, and the longest single run is the model fit (390 s). The
+       same unchanged testbenches took about 1.5 times as long a run as in
+       the clean-clone run of 2703cf5 (25 min 49 s, 197 minutes), so most of
+       the growth is the machine's, not the added benches'.
    * - DR13
      - Threshold current and detector law move together by about 4 dB over
        corners.
@@ -171,7 +179,9 @@ specification's limits, and runs in ``make test`` at the corners it lists.
        fixed-seed mismatch samples of the two-tone IIP3 at tt and ss_cold).
        ``iip3_aux_mismatch`` (15 samples at tt) gives 4.55 to 8.10 dB on
        the extracted core, with nine samples below 6 dB, and 5.52 to 9.07 dB
-       on the schematic, with three. It is listed as open.
+       on the schematic, with three. Three recorded attempts show it out of
+       reach (``doc/attempts/``), so the row carries out_of_reach and stays
+       listed in ``signoff/pending``.
 
 Review of the first cut
 -----------------------

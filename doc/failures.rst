@@ -504,6 +504,49 @@ Threshold plot found no sample logs
    command bench writes ``command.log``. The reader takes ``command.log``,
    and checks the samples against the 3-sigma pair in ``spec/values.csv``.
 
+Model
+-----
+
+Mixer load taken with the quad static
+   The first fit took R_L with the quad held in one state and read 2735
+   ohm, which put the model's gain about 0.5 dB high. The quad's crossings
+   join the outputs twice an LO period, so the load is taken with the LO
+   running (2578 ohm at tt). With the outputs shorted, the switching run
+   then gave an effective G_m of 1.994 mS against G_m times the switching
+   factor of 1.993 mS.
+
+Transconductance taken at the IF
+   G_m read 1.03 mS at 10 MHz instead of 2.01 mS at 915 MHz, because the
+   100 pF DC blocks and the auxiliary gates' 1 pF links attenuate the RF
+   path at the IF. The fit takes G_m at 915 MHz.
+
+Model latency 25 ns short
+   The first model gave 45.5 ns against 70.8 ns on the whole chain. It used
+   the comparator's delay on a clean step, had no detector dead time, and
+   derived its IF delay from the band edge. The comparator's delay is now
+   fitted behind the model's own detector crossing on a -40 dBm step of the
+   detector and comparator, the detector has a dead time, and the IF delay
+   is the group delay of the mixer load and the IF amplifier. The model
+   then gave 69.5 ns.
+
+Square law fitted by least squares
+   The detector law falls below square as the amplitude grows, so a
+   least-squares fit over the transfer (0.501 /V) put the model's threshold
+   at -50.37 dBm. The law is matched at the trip level by log-log
+   interpolation (0.513 /V, -50.51 dBm against -50.71 dBm on the
+   transistors).
+
+Model IIP3 3.7 dB low
+   Not mended. The model's IIP3 is fitted from a DC sweep of the
+   transconductor and gives 12.6 dBm against 16.3 dBm on the whole mixer at
+   tt. A two-tone run of the core with its outputs shorted gives 13.2 dBm,
+   and weighting the DC transfer over the LO gate waveform 12.7 dBm, so
+   about 3 dB of the mixer's figure comes from the output side's own
+   third-order term partly cancelling the transconductor's. A single
+   third-order term fitted on the transconductor cannot carry that, so the
+   datasheet takes IIP3 from the transistors. The runs were scratch runs of
+   the fit decks at tt (not kept).
+
 Test logic
 ----------
 

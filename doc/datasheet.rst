@@ -1,0 +1,458 @@
+aldwake datasheet
+=================
+
+aldwake is a 915 MHz wake-up receiver front end, delivered as a hard IP block
+on SKY130 for an always-on PMIC. It holds a sensor node's rails off until an
+on-off-keyed wake burst at 1 Mbit/s arrives, and raises WAKE while the burst
+is above threshold. Its main figure is a two-tone input IP3 of 11.9 dBm or
+more at every corner, so nearby transmitters do not false-trigger it through
+intermodulation.
+
+A double-balanced Gilbert mixer converts the burst to a 10 MHz IF against a
+905 MHz LO. Its transconductor is a degenerated nfet_01v8 pair linearized by
+modified derivative superposition: an auxiliary pair in weak inversion, with
+its gates AC-coupled to the RF inputs and its sources on a tap a quarter of
+the way up the degeneration resistor, cancels the main pair's third-order
+transconductance. A replica sets the auxiliary gate bias. Current-source
+loads held at VOCM by a common-mode loop set the mixer's output, and the
+sense resistors set its differential gain. An IF amplifier of three
+AC-coupled stages, a full-wave envelope detector and a continuous-time
+comparator with hysteresis turn the envelope into WAKE. A beta-multiplier
+bias with start-up feeds every block, and holds WAKE low through BGOOD until
+the bias and the comparator are up. Test logic counts wake decisions over a
+fixed window and shifts the count out serially.
+
+::
+
+   RFP/RFN --> rfin --> mixer_core --> IFP/IFN --> ifamp --> AP/AN --> envdet --> DET, DREF --> comparator --> WAKE
+   LOP/LON --> loin --'  (gm + aux, quad,          3 AC-coupled      full-wave,        I_TH*R_TH threshold,      |
+                          PMOS load + CMFB)         stages            RC to DET         hysteresis, BGOOD gate    v
+   bias: beta multiplier with start-up, replicas --> VGM, VAUX, VLOB, VOCM, VIFCM, VDCM, BGOOD     testmode --> TDO, TDO_VALID
+
+The mixer core (transconductor, auxiliary pair, quad and load) is drawn in
+common-centroid rows from the PDK's device generators. Every other analog
+block is a schematic with estimated wire loads.
+
+Pins
+----
+
+==========  =========  ==============================================================
+pin         direction  function
+==========  =========  ==============================================================
+RFP, RFN    input      RF input, 100 ohm differential termination on chip, DC at VGM
+                       (about 0.8 V), so the source must be DC-blocked
+LOP, LON    input      905 MHz LO, AC-coupled on chip through 1 pF to the quad gates
+WAKE        output     CMOS, high while the burst envelope is above threshold, low
+                       while the bias is not up, drives 1 pF
+VDD, VSS    supply     1.62 to 1.98 V
+TCLK        input      test logic clock, 10 MHz
+TRST_N      input      test logic reset, asynchronous, active low
+TESTEN      input      test enable
+TDO         output     serial wake count, MSB first
+TDO_VALID   output     high for the 8 bits of the count
+==========  =========  ==============================================================
+
+Operating conditions
+--------------------
+
+===================  ==================================================================
+condition            value
+===================  ==================================================================
+supply               1.62 to 1.98 V
+temperature          -40 to 105 C
+RF source            100 ohm differential, DC-blocked (the testbenches use 100 pF a
+                     side), power given as available power per tone
+LO drive             two antiphase 50 ohm sources of 0.6 V open-circuit amplitude at
+                     905 MHz, 100 ps edges (about 0.32 V reaches the quad gates)
+WAKE load            1 pF
+test clock           10 MHz
+===================  ==================================================================
+
+A dBm figure is the power available from the 100 ohm source, per tone, so
+each 50 ohm half of the source has an EMF amplitude of sqrt(200 ohm * P)
+(4.47 mV at -40 dBm).
+
+Electrical characteristics
+--------------------------
+
+The figures are from ``make test`` in a clean clone of commit ec7391a (run
+``ci-ec7391a``), unless a row names another run. A figure marked extracted
+comes from a testbench that holds the drawn core as extracted (capacitance
+only, with the other blocks as schematics), schematic from one that holds no
+core, and model from the real-number model. Rows that the specification
+holds at typical only show the other corners where the testbench prints them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 12 10 10 10 10
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source
+   * - Conversion gain
+     - -40 dBm at 915 MHz, LO at 905 MHz, 10 MHz IF, loaded by the IF
+       amplifier
+     - at least 8 dB
+     - 10.30 dB
+     - 10.96 dB
+     - 8.67 dB
+     - extracted
+   * - IIP3
+     - two tones of -20 dBm at 915 and 920 MHz, IM3 at 5 and 20 MHz, lower
+       side
+     - at least 0 dBm (6 dBm stretch)
+     - 16.28 dBm
+     - 11.93 dBm
+     - 15.70 dBm
+     - extracted
+   * - IIP3 over 15 mismatch samples
+     - as above, fixed seeds
+     - at least 0 dBm
+     - 13.13 to 17.57 dBm
+     - 10.02 to 12.60 dBm
+     - not run
+     - extracted
+   * - IIP3 improvement by the auxiliary pair
+     - against the auxiliary gates held at VSS
+     - at least 6 dB at tt
+     - 6.05 dB (7.45 dB on the schematic, run ``aux_sch_final`` on 2703cf5)
+     - not run
+     - not run
+     - extracted
+   * - The same over 15 mismatch samples
+     - fixed seeds
+     - at least 6 dB
+     - 4.55 to 8.10 dB, 9 samples below 6 dB (unmet, out of reach)
+     - not run
+     - not run
+     - extracted
+   * - DSB noise figure, estimate
+     - .noise with the quad held in each static state, transfer at 915 MHz
+     - at most 20 dB (stretch)
+     - 22.2 dB
+     - 21.2 dB
+     - 23.6 dB
+     - extracted
+   * - Mixer headroom
+     - least V_DS - V_DSAT of main, quad and load devices over the two-tone
+       record
+     - at least 50 mV
+     - 117 mV
+     - 73 mV
+     - 98 mV
+     - extracted
+   * - Load common-mode loop phase margin
+     - two-injection loop gain, IF amplifier as load
+     - at least 60 deg
+     - 83.4 deg
+     - 83.7 deg
+     - 83.9 deg
+     - extracted
+   * - IF amplifier gain
+     - 10 MHz, driven like the mixer output, loaded by the detector
+     - at least 29 dB
+     - 32.69 dB
+     - 30.22 dB
+     - 34.27 dB
+     - schematic
+   * - Wake latency
+     - step from -60 to -40 dBm to WAKE at VDD/2, whole chain
+     - at most 0.5 us
+     - 0.071 us
+     - 0.082 us
+     - 0.071 us
+     - extracted
+   * - WAKE in a -60 dBm carrier
+     - peak through 0.6 us, whole chain
+     - at most 10% of VDD
+     - 4.0e-8 %
+     - 3.9e-8 %
+     - 2.2e-7 %
+     - extracted
+   * - Bit errors
+     - 1 Mbit/s burst at -40 dBm after the step (every corner), 8-bit
+       pattern (tt)
+     - 0
+     - 0 and 0
+     - 0
+     - 0
+     - extracted
+   * - Bit errors in a strong burst
+     - isolated ones at -10 dBm, release after the last burst
+     - 0
+     - 0 (0.43 us)
+     - 0 (0.49 us)
+     - 0 (0.34 us)
+     - extracted
+   * - Wake threshold, untrimmed
+     - composed from block testbenches, mean and 3 sigma of 30 fixed-seed
+       samples
+     - -56 to -44 dBm
+     - -50.82 (-52.97 to -48.67) dBm
+     - -51.68 (-54.64 to -48.72) dBm
+     - -47.82 (-49.00 to -46.64) dBm
+     - extracted
+   * - Threshold margin with no RF
+     - comparator trip less DET - DREF through the mismatched IF amplifier,
+       least of 30 samples
+     - at least 0 mV
+     - 14.1 mV
+     - 9.8 mV
+     - 20.8 mV
+     - extracted
+   * - Bias settling
+     - every bias output within 1%, counted from the end of a 10 us supply
+       ramp
+     - at most 20 us
+     - 3.81 us
+     - 6.76 us
+     - 2.40 us
+     - schematic
+   * - WAKE during start-up
+     - peak through a 10 us and a 500 us supply ramp, 30 samples each
+     - at most 10% of VDD
+     - 0.071 %
+     - 0.098 %
+     - 0.049 %
+     - schematic
+   * - Supply at which BGOOD rises
+     - 500 us ramp, 30 samples
+     - at most 1.52 V
+     - 1.17 V
+     - 1.19 V
+     - 1.40 V
+     - schematic
+   * - Supply step
+     - DET excursion against the trip, VDD stepped by 0.1 V in 100 ns and
+       back under a -60 dBm carrier, whole chain
+     - at most 0.5
+     - 0.14
+     - 0.20
+     - 0.10
+     - extracted
+   * - Supply current
+     - whole chain, bench LO drive excluded
+     - at most 2.8 mA at tt
+     - 2.07 mA
+     - 1.69 mA
+     - 2.73 mA
+     - extracted
+   * - Model conversion gain against the transistors
+     - model fitted from block simulations at the same corner
+     - within 1 dB at tt
+     - +0.02 dB
+     - not run
+     - not run
+     - model
+   * - Test logic slack
+     - routed on sky130hd, worst of the slow and fast corners, 5% derate,
+       100 ns period
+     - at least 0 ns
+     - setup 75.58 ns, hold 0.20 ns
+     -
+     -
+     - routed
+   * - Test logic violations
+     - routing DRC, antenna and the PDK's DRC of the routed block
+     - 0
+     - 0
+     -
+     -
+     - routed
+
+The noise figure is an estimate from .noise with the quad held in each
+static state, because ngspice has no periodic noise analysis. The stretch
+row is missed at every corner.
+
+Typical characteristics
+-----------------------
+
+IIP3 against tone power
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: iip3_sweep.png
+
+The specification reads IIP3 with two tones of -20 dBm at 915 and 920 MHz,
+extrapolated from the IM3 products at 5 and 20 MHz. Because the auxiliary
+pair nulls the third-order term, an extrapolated IIP3 depends on the tone
+power, so you should compare figures only at the same power. On the drawn
+core the IM3 lines grow 3.44, 3.50 and 3.15 dB per dB at -20 dBm at tt,
+ss_cold and ff_hot, and the extrapolation at -30 dBm gives 16.70, 12.32 and
+15.75 dBm, within 0.42 dB of the figure at -20 dBm. Above -20 dBm the slope
+rises past 3 as the mixer runs out of headroom, and at -10 dBm the figure
+falls to 9.09, 5.90 and 13.16 dBm. Below -30 dBm the IM3 products lie more
+than 90 dB under the tones, at the edge of transient accuracy (a tenfold
+tighter reltol moved the IIP3 at -35 dBm by 0.75 dB). The first cut of the
+mixer, before the core was drawn, had shown a slope near 1.1 around -20 dBm
+and about 12 dBm at -30 dBm at tt. That is not seen on the current design.
+The full table is in ``doc/iip3_sweep.rst``, which names the recorded run
+of ``make iip3-sweep`` (33 runs on the cells of ec7391a).
+
+Conversion gain and IIP3 against temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: temperature_sweep.png
+
+At the typical process and 1.8 V the conversion gain moves by 0.17 dB from
+-40 to 105 C. The IIP3 peaks near -10 C (17.11 dBm) and is least at 105 C
+(11.54 dBm), below its figure at every corner of the specification (11.93
+dBm at ss_cold). Note that the corners pair heat with fast devices and a
+high supply, and the typical process at 105 C is not among them. The table
+is in ``doc/temperature_sweep.rst``, which names the recorded run of ``make
+temperature-sweep`` on the cells of ec7391a.
+
+Wake threshold over mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: threshold_distribution.png
+
+The untrimmed threshold is composed for each of 30 fixed-seed mismatch
+samples from the mixer gain, the detector transfer through the mismatched IF
+amplifier and the comparator trip, each with its own offsets. The mean and
+3 sigma of the samples lie inside the specification's window of -56 to -44
+dBm at every corner, closest at ss_cold (1.36 dB inside the low edge). The
+nominal threshold at tt is -50.71 dBm. The plot shows the samples of run
+``ci-ec7391a`` (``make threshold-plot``).
+
+Wake pattern
+~~~~~~~~~~~~
+
+.. image:: typ_pattern.png
+
+The whole chain, every block as transistors and the core extracted, follows
+the pattern 10110010 at 1 Mbit/s and -40 dBm against a -60 dBm residual
+carrier at typical, with no bit error. Each bit is decided 0.8 us into it.
+The plot is from one run of the commands of ``make typ RF=-40dBm`` on the
+cells of ec7391a (``make typ-doc`` copies it here), and the same testbench
+gives no bit error in run ``ci-ec7391a``.
+
+Layout
+~~~~~~
+
+.. image:: aldwake_mixer_core_layout.png
+
+The mixer core as drawn by ``layout/aldwake_mixer_core.tcl``, 9881 um2 in
+area. In run ``ci-ec7391a`` its own configuration (``signoff/aldwake_core.toml``)
+ended SIGNOFF PASS, with zero DRC errors, an LVS match, and the core's IIP3
+on the extracted netlist at the three corners.
+
+Test mode
+---------
+
+While TESTEN is high, the test logic counts the assertions of WAKE over a
+window of 1024 TCLK cycles (102.4 us) and then shifts the count out on TDO.
+WAKE passes a two-flop synchroniser in the TCLK domain, and an assertion is a
+rising edge of the synchronised WAKE. The counter has 8 bits and saturates at
+255. A WAKE that is already high when the window opens is not counted until
+it has fallen and risen again. The window opens at the first TCLK rise at
+which TESTEN is seen high, and TESTEN must have been seen low at an earlier
+rise. After the 8 bits the logic waits, with TDO and TDO_VALID low, until
+TESTEN falls and rises again. TESTEN low clears the window or the shift at
+the next TCLK rise, and TRST_N low clears everything at once. The release of
+TRST_N passes its own two-flop synchroniser.
+
+To measure the chain, play bursts of isolated ones at 1 Mbit/s (10 TCLK
+cycles a bit), so each dropped bit removes exactly one count. A window holds
+up to 51 isolated ones. A dropped bit at the end of a run of ones leaves the
+count unchanged, and a dropped bit inside a run splits the run and adds one,
+so patterns with runs of ones cannot measure dropped bits.
+
+===========================================  ========================================================
+parameter                                    value
+===========================================  ========================================================
+TCLK period                                  100 ns (10 MHz)
+window                                       1024 TCLK cycles (102.4 us)
+TESTEN rise to the window's opening          the first TCLK rise at which TESTEN is seen high
+WAKE to the count                            two TCLK cycles, through the synchroniser
+window's end to the first TDO bit            0 cycles, TDO_VALID and the MSB change at the rise that
+                                             closes the window, 1024 rises after the opening
+TDO framing                                  TDO_VALID high for exactly 8 cycles, MSB first, TDO low
+                                             outside the frame
+TESTEN low                                   clears the window or the shift at the next TCLK rise
+TRST_N low                                   clears at once, release takes effect after two TCLK rises
+TCLK rise to TDO and TDO_VALID               0.75 to 2.91 ns, routed, with the derate
+TESTEN timing                                constrained to change 20 ns after a TCLK rise
+===========================================  ========================================================
+
+The logic is synthesisable SystemVerilog (``rtl/aldwake_testmode.sv``) and is
+placed and routed by the stock OpenROAD flow on sky130hd (``make
+testmode``). In run ``ci-ec7391a`` the routed block has a worst setup slack of
+75.58 ns and a worst hold slack of 0.20 ns over the slow (ss, -40 C, 1.60 V)
+and fast (ff, -40 C, 1.95 V) libraries with a 5% derate, and no routing,
+antenna or DRC violation. The clock-to-output times in the table come from
+one ``report_checks`` run by hand on that block, not from CI. The
+self-checking testbench (``benches/testmode/testmode_tb.sv``) drives the
+logic with the model as the chain and checks the exact count for a clean
+pattern and one with dropped bits, a WAKE high at the opening, TESTEN
+falling mid-window and mid-shift, TRST_N mid-window and saturation at 255.
+
+Using the model
+---------------
+
+``model/aldwake_model.sv`` is a SystemVerilog real-number model of the whole
+chain for Icarus (``iverilog -g2012``). Its inputs are a step clock (1 ns by
+default), the RF envelope (``burst``) and the available power per tone
+(``power_dbm``), and its output is WAKE. It also brings out the source EMF
+amplitude, the mixer output and IF amplifier output amplitudes and DET -
+DREF as reals. Each line reads as its equation: the conversion gain
+(2/pi)*G_m*R_L with the quad's switching factor, the third-order term from
+IIP3, the IF gain at 10 MHz from its mid-band gain and band edges with a
+soft limit, the detector's square law filtered by its RC after a short dead
+time, and the comparator's threshold and hysteresis behind its delay.
+
+``make model CORNER=tt`` fits every parameter from block simulations at one
+corner, with the core extracted, runs the model in Icarus, and writes the
+parameters as an instance override list to
+``build/model/aldwake_model_tt.svh`` (with a table in ``.csv``). Include that
+file in the parameter list of an instance, as ``benches/model/model_tb.sv``
+does. The defaults in the model are the fit at tt.
+
+======================  ===========================================================  ===========  ==============================
+parameter               meaning                                                      tt fit       block simulation
+======================  ===========================================================  ===========  ==============================
+GM_S                    G_m of the main and auxiliary pairs at 915 MHz per volt of   2.011 mS     ``model/transconductor.sp``
+                        source EMF, quad held at the LO plateau, outputs shorted
+LOAD_OHM                R_L, half the differential load at 10 MHz with the IF        2578 ohm     ``model/load.sp``
+                        amplifier attached and the LO running
+SWITCH_FACTOR           IF current from a 915 MHz test current at the quad's         0.993        ``model/switching.sp``
+                        sources, against 2/pi of its static share
+IIP3_DBM                odd fit of a DC sweep of the transconductor, extrapolated    12.63 dBm    ``model/transfer_dc.sp``
+                        at -20 dBm tones
+THIRD_ORDER_SIGN        +1 where the gain expands with level                         +1           ``model/transfer_dc.sp``
+IF_GAIN_DB              mid-band gain that gives the measured gain at 10 MHz         32.86 dB     ``model/ifamp.sp``
+IF_LOW_HZ, IF_HIGH_HZ   -3 dB band edges                                             0.258 MHz,   ``model/ifamp.sp``
+                                                                                     51.8 MHz
+IF_SWING_V              soft limit of the output amplitude                           1.021 V      ``model/ifamp.sp``
+IF_DELAY_NS             group delay of the mixer load and IF amplifier at 10 MHz     7.70 ns      ``model/load.sp``,
+                                                                                                  ``model/ifamp.sp``
+DETECTOR_GAIN_PER_V     DET - DREF per square volt of AP - AN, matched at the trip   0.513 /V     ``model/detector.sp``
+DETECTOR_REST_V         DET - DREF with no tone                                      -0.09 mV     ``model/detector.sp``
+DETECTOR_TAU_NS         time constant of the step response                           56.4 ns      ``model/detector.sp``
+DETECTOR_DELAY_NS       dead time of the step response                               8.9 ns       ``model/detector.sp``
+TRIP_V, HYSTERESIS_V    rising trip and hysteresis of DET - DREF                     17.64 mV,    ``comparator.sp``
+                                                                                     4.78 mV
+COMPARATOR_DELAY_NS     WAKE delay behind the model's own detector crossing on a     45.4 ns      ``model/detector.sp``
+                        -40 dBm step of the detector and comparator
+======================  ===========================================================  ===========  ==============================
+
+The same bench compares the model with transistor simulations at the same
+corner. Only the conversion gain is held to a limit (within 1 dB at tt).
+
+=====================  ===========  ===========  ===========  ==============================================
+figure at tt           model        transistors  difference   transistor testbench
+=====================  ===========  ===========  ===========  ==============================================
+conversion gain        10.31 dB     10.30 dB     +0.02 dB     ``conv_gain.sp``
+IIP3 at -20 dBm        12.63 dBm    16.28 dBm    -3.66 dB     ``iip3.sp``
+wake threshold         -50.51 dBm   -50.71 dBm   +0.20 dB     threshold composition, nominal sample
+wake latency           0.0695 us    0.0708 us    -0.0013 us   ``model/latency.sp`` (the wake stimulus, 0.9 us)
+=====================  ===========  ===========  ===========  ==============================================
+
+The model's IIP3 is that of the transconductor alone, fitted from a DC sweep
+of the main and auxiliary pairs. On the whole mixer the output side's own
+third-order term partly cancels the transconductor's, so the model reads
+about 3.7 dB low. Use the transistor figures above for linearity, and the
+model for gain, threshold and timing.

@@ -23,12 +23,15 @@ the envelope into WAKE. It works from 1.62 to 1.98 V and from -40 to 105 C.
 The mixer core is drawn (`layout/aldwake_mixer_core.tcl`), and every row whose
 testbench instantiates it simulates its extracted netlist, with the units of each
 transistor merged (`make netlist`). The other blocks are schematics with
-estimated wire loads. The figures below are from `make test` in a clean clone of
-commit 2703cf5 (run ``ci-2703cf5``, 25 min 49 s on 8 cores), unless a row names
-another run. `signoff run signoff/aldwake_core.toml` ended SIGNOFF PASS there
-(DRC, LVS with 34 devices and 14 ports, and the core's IIP3 on the extracted
-core). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and
-C) and ff_hot (ff, 1.98 V, 105 C, low R and C).
+estimated wire loads. The figures below are from `.ci/run` (`make test`) in a
+clean clone of commit ec7391a with an empty HOME (run ``ci-ec7391a``, 37 min 34 s
+on 8 cores), unless a row names another run. `signoff run
+signoff/aldwake_core.toml` ended SIGNOFF PASS there (DRC, LVS, extraction and the
+core's IIP3 on the extracted core), and `signoff run signoff/aldwake.toml` ended
+SIGNOFF OPEN, with every planted fault caught and only the row marked out of
+reach below unmet. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). The datasheet
+(`doc/datasheet.rst`) gives every row at each corner, with its curves.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
@@ -37,7 +40,7 @@ C) and ff_hot (ff, 1.98 V, 105 C, low R and C).
 | IIP3, stretch | at least 6 dBm | 16.28 dBm | 11.93 dBm | 15.70 dBm | extracted core | met |
 | IIP3 over 15 mismatch samples | at least 0 dBm | 13.13 to 17.57 dBm | 10.02 to 12.60 dBm | | extracted core | met |
 | IIP3 improvement by the auxiliary pair | at least 6 dB at tt, schematic | 6.05 dB extracted, 7.45 dB schematic (1) | | | both | met |
-| the same over 15 mismatch samples | at least 6 dB | 4.55 to 8.10 dB (9 below) | | | extracted core | open |
+| the same over 15 mismatch samples | at least 6 dB | 4.55 to 8.10 dB (9 below) | | | extracted core | out of reach (3) |
 | DSB noise figure estimate, stretch | at most 20 dB | 22.2 dB | 21.2 dB | 23.6 dB | extracted core (2) | missed |
 | wake latency at -40 dBm | at most 0.5 us | 0.071 us | 0.082 us | 0.071 us | extracted core | met |
 | WAKE peak in -60 dBm | at most 10% of VDD | 4e-8 % | 4e-8 % | 2e-7 % | extracted core | met |
@@ -45,6 +48,10 @@ C) and ff_hot (ff, 1.98 V, 105 C, low R and C).
 | composed threshold, mean and 3 sigma of 30 samples | -56 to -44 dBm | -53.0 to -48.7 dBm | -54.6 to -48.7 dBm | -49.0 to -46.6 dBm | extracted core | met |
 | supply current | at most 2.8 mA at tt | 2.07 mA | | | extracted core | met |
 | mixer headroom, least V_DS - V_DSAT | at least 50 mV | 117 mV | 73 mV | 98 mV | extracted core | met |
+| model conversion gain less the transistors' | within 1 dB at tt | +0.02 dB | | | model and extracted core | met |
+| test logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus | met |
+| test logic worst setup and hold slack, slow and fast corners | at least 0 ns | 75.58 ns, 0.20 ns | | | routed on sky130hd | met |
+| test logic routing, antenna and DRC violations | 0 | 0 | | | routed on sky130hd | met |
 
 (1) signoff holds the row on the extracted core, where it is met by 0.05 dB.
 The schematic figure is from `signoff sim signoff/aldwake.toml iip3_aux
@@ -53,6 +60,8 @@ mismatch samples give 5.52 to 9.07 dB. The quad's source nodes carry about
 21 fF of wiring each in the drawn core, which costs most of the difference.
 (2) An estimate from .noise with the quad in each static state, with the
 transfer taken at 915 MHz and the transconductor's flicker terms dropped.
+(3) Three recorded attempts (`doc/attempts/`) show the row out of reach, so it
+carries out_of_reach and stays listed in `signoff/pending` with its best figure.
 
 The start-up, slow-ramp, loop-stability, common-mode step, supply-step,
 strong-burst and mismatch rows are printed by the same run, and what it
@@ -61,7 +70,8 @@ of the shortest block benches at the crossing corners.
 
 ## Use
 
-You need the machine's EDA tools (ngspice, Magic, netgen and KLayout, the
+You need the machine's EDA tools (ngspice, Magic, netgen, KLayout, Icarus
+Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the
 sky130A PDK under `$PDK_ROOT`) and `signoff`, the project's sign-off command.
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
