@@ -9,7 +9,7 @@ JOBS ?= 2
 RF_DBM := $(patsubst %dBm,%,$(RF))
 PATTERN_RUNS := build/signoff/aldwake.sim.pattern/spec/pattern
 
-.PHONY: layout-plot typ corners crossings vaux-sweep test unit signoff layout netlist extract model testmode help wake-quiet iip3-sweep temperature-sweep threshold-plot typ-doc
+.PHONY: layout-plot typ corners crossings vaux-sweep test unit signoff layout netlist extract model testmode help wake-quiet iip3-sweep temperature-sweep threshold-plot typ-doc enable-samples listen-plot
 
 help:
 	@echo "make typ RF=-40dBm   8-bit pattern on the whole chain at typical, with a plot"
@@ -26,6 +26,8 @@ help:
 	@echo "make test            unit tests, the layout, then the whole sign-off run"
 	@echo "make testmode        the test logic's bench, reset test and flow on sky130hd"
 	@echo "make wake-quiet      quiet wake over mismatch samples of the whole chain, into doc/wake_quiet.rst"
+	@echo "make enable-samples  the EN window over 30 mismatch samples of the whole chain, into doc/enable_samples.rst"
+	@echo "make listen-plot     average current against the EN period from a sign-off run, into doc/listen_current.png"
 
 # Run the pattern at typical
 typ: $(PYTHON) netlist
@@ -40,7 +42,7 @@ corners: netlist
 
 # Run the shortest block benches at the crossing corners
 CROSSINGS := ss_cold_high,ff_hot_low,ss_low_rc,ff_high_rc
-CROSSING_BENCHES := bias_startup bias_loops conv_gain load_loop detector comparator supply_step_block
+CROSSING_BENCHES := bias_startup bias_loops conv_gain load_loop detector comparator supply_step_block off_current enable_step
 crossings: netlist
 	$(SIGNOFF) sim benches/crossings/aldwake_crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
 
@@ -82,6 +84,18 @@ typ-doc: typ
 QUIET_SAMPLES ?= 10
 wake-quiet: netlist
 	python3 scripts/wake_quiet_samples.py $(JOBS) $(QUIET_SAMPLES)
+
+# Run the EN window over mismatch samples
+# About 8 CPU-minutes a sample. ENABLE_CORNERS narrows the corners.
+ENABLE_SAMPLES ?= 30
+ENABLE_CORNERS ?= tt,ss_cold,ff_hot
+enable-samples: netlist
+	python3 scripts/enable_samples.py $(JOBS) $(ENABLE_SAMPLES) $(ENABLE_CORNERS)
+
+# Plot the average listening current of a sign-off run
+LISTEN_RUN ?= build/signoff/aldwake
+listen-plot: $(PYTHON)
+	$(PYTHON) scripts/listen_current.py $(LISTEN_RUN) doc/listen_current.png
 
 # Make the Python environment
 $(PYTHON):

@@ -13,10 +13,10 @@ Venv env 0 0
 Xrf rfp rfn env bench_rf_source
 Rlop lop 0 50
 Rlon lon 0 50
-Xtop rfp rfn lop lon wake vdd 0 aldwake_top
+Xtop rfp rfn lop lon vdd wake ready vdd 0 aldwake_top
 Cwake wake 0 1p
 
-.save v(vdd) v(wake) v(xtop.det) v(xtop.dref) v(xtop.vgm) v(xtop.vaux) v(xtop.vlob) v(xtop.vocm) v(xtop.vifcm) v(xtop.vdcm) v(xtop.bgood)
+.save v(vdd) v(wake) v(ready) v(xtop.det) v(xtop.dref) v(xtop.vgm) v(xtop.vaux) v(xtop.vlob) v(xtop.vocm) v(xtop.vifcm) v(xtop.vdcm) v(xtop.bgood)
 .save @m.xtop.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xtop.xbias.xmcm.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmif.msky130_fd_pr__nfet_01v8[id]
 .save @m.xtop.xbias.xmdt.msky130_fd_pr__nfet_01v8[id] @m.xtop.xbias.xmcp.msky130_fd_pr__nfet_01v8[id]
@@ -71,6 +71,9 @@ let wake_ramp_peak_pct = 100 * wake_ramp_peak / supply
 echo "wake_ramp_peak_pct = $&wake_ramp_peak_pct"
 let bgood_us = vecmax((v(xtop.bgood) lt 0.5 * supply) * time) * 1e6
 echo "bgood_us = $&bgood_us"
+let ready_us = vecmax((v(ready) lt 0.5 * supply) * time) * 1e6
+let ready_after_bgood_us = ready_us - bgood_us
+echo "ready_after_bgood_us = $&ready_after_bgood_us"
 
 * Take the detector's peak excursion while BGOOD is high
 * It is printed against the trip near 18 mV, because the comparator's own

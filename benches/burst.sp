@@ -8,7 +8,7 @@
 .param quiet = {sqrt(200 * 1e-3 * pow(10, -60 / 10))}
 .param burst = {sqrt(200 * 1e-3 * pow(10, power_dbm / 10))}
 Vdd vdd 0 {vdd}
-Xtop rfp rfn lop lon wake vdd 0 aldwake_top
+Xtop rfp rfn lop lon vdd wake ready vdd 0 aldwake_top
 Cwake wake 0 1p
 Xlo lop lon bench_lo_source
 Xrf rfp rfn env bench_rf_source

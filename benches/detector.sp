@@ -15,10 +15,10 @@ Rsrcp srcp inp 1.3k
 Rsrcn srcn inn 1.3k
 
 * Bias, IF amplifier, detector and comparator load
-Xbias vdd 0 vgm vaux vlob vocm vifcm vdcm bgood ibcm ibif ibdet ibcmp ibth aldwake_bias
-Xifamp inp inn ap an vifcm ibif vddif 0 aldwake_ifamp
-Xenvdet ap an det dref vdcm ibdet vdddet 0 aldwake_envdet
-Xcomparator det dref bgood wake ibcmp ibth vddcmp 0 aldwake_comparator
+Xbias vdd 0 vdd vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
+Xifamp inp inn ap an vifcm ibif holdn off vddif 0 aldwake_ifamp
+Xenvdet ap an det dref vdcm ibdet holdn off vdddet 0 aldwake_envdet
+Xcomparator det dref ready off wake ibcmp ibth vddcmp 0 aldwake_comparator
 Cwake wake 0 1p
 
 .option num_threads=1

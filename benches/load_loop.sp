@@ -3,7 +3,7 @@
 
 * Power the bias
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vgm vaux vlob vocm vifcm vdcm bgood ibcm ibif ibdet ibcmp ibth aldwake_bias
+Xbias vdd 0 vdd vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
 
 * Attach idle RF and LO source networks
 * The AC runs use the operating point, where the coupling
@@ -17,7 +17,7 @@ Xlo lop lon bench_lo_source
 Xrfin rfp rfn vgm vaux auxp auxn 0 aldwake_rfin
 Xloin lop lon vlob logp logn 0 aldwake_loin
 Xcore rfp rfn auxp auxn logp logn ifp ifn vocm ibcm cmo lg vdd 0 aldwake_mixer_core
-Xifamp ifp ifn ap an vifcm ibif vdd 0 aldwake_ifamp
+Xifamp ifp ifn ap an vifcm ibif holdn off vdd 0 aldwake_ifamp
 
 * Inject in series and in shunt at the break
 Vinject lg cmo DC 0 AC 1

@@ -17,11 +17,11 @@ Cblockp blockp rfp 100p
 Cblockn blockn rfn 100p
 
 * Mixer loaded by the IF amplifier
-Xbias vdd 0 vgm vaux vlob vocm vifcm vdcm bgood ibcm ibif ibdet ibcmp ibth aldwake_bias
+Xbias vdd 0 vdd vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
 Xrfin rfp rfn vgm vaux auxp auxn 0 aldwake_rfin
 Xcore rfp rfn auxp auxn logp logn ifp ifn vocm ibcm cmo cmo vdd 0 aldwake_mixer_core
-Xifamp ifp ifn ap an vifcm ibif vdd 0 aldwake_ifamp
-Xenvdet ap an det dref vdcm ibdet vdd 0 aldwake_envdet
+Xifamp ifp ifn ap an vifcm ibif holdn off vdd 0 aldwake_ifamp
+Xenvdet ap an det dref vdcm ibdet holdn off vdd 0 aldwake_envdet
 
 * Short the outputs for the transfer runs only
 * The capacitors are negligible until they are altered to 1 F.

@@ -11,7 +11,7 @@ Venv env 0 0
 Xrf rfp rfn env bench_rf_source
 Rlop lop 0 50
 Rlon lon 0 50
-Xtop rfp rfn lop lon wake vdd 0 aldwake_top
+Xtop rfp rfn lop lon vdd wake ready vdd 0 aldwake_top
 Cwake wake 0 1p
 
 .save v(vdd) v(wake) v(xtop.bgood) @m.xtop.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]

@@ -6,7 +6,7 @@
 * Run with the LO on and the RF source idle
 Vdd vdd 0 {vdd}
 Venv env 0 0
-Xtop rfp rfn lop lon wake vdd 0 aldwake_top
+Xtop rfp rfn lop lon vdd wake ready vdd 0 aldwake_top
 Cwake wake 0 1p
 Xlo lop lon bench_lo_source
 Xrf rfp rfn env bench_rf_source

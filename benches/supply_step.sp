@@ -12,7 +12,7 @@ Vdd vdd 0 PWL(0 {vdd} 1u {vdd} 1.1u {moved} 2u {moved} 2.1u {vdd} 3u {vdd})
 * Hold a -60 dBm residual carrier with the LO running
 .param quiet = {sqrt(200 * 1e-3 * pow(10, -60 / 10))}
 Venv env 0 {quiet}
-Xtop rfp rfn lop lon wake vdd 0 aldwake_top
+Xtop rfp rfn lop lon vdd wake ready vdd 0 aldwake_top
 Cwake wake 0 1p
 Xlo lop lon bench_lo_source
 Xrf rfp rfn env bench_rf_source

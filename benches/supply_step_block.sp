@@ -17,10 +17,10 @@ Rsrcp srcp inp 1.3k
 Rsrcn srcn inn 1.3k
 
 * Bias, IF amplifier, detector and comparator
-Xbias vdd 0 vgm vaux vlob vocm vifcm vdcm bgood ibcm ibif ibdet ibcmp ibth aldwake_bias
-Xifamp inp inn ap an vifcm ibif vdd 0 aldwake_ifamp
-Xenvdet ap an det dref vdcm ibdet vdd 0 aldwake_envdet
-Xcomparator det dref bgood wake ibcmp ibth vdd 0 aldwake_comparator
+Xbias vdd 0 vdd vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
+Xifamp inp inn ap an vifcm ibif holdn off vdd 0 aldwake_ifamp
+Xenvdet ap an det dref vdcm ibdet holdn off vdd 0 aldwake_envdet
+Xcomparator det dref ready off wake ibcmp ibth vdd 0 aldwake_comparator
 Cwake wake 0 1p
 
 .control

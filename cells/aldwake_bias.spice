@@ -1,5 +1,11 @@
 * aldwake bias generator
-.subckt aldwake_bias VDD VSS VGM VAUX VLOB VOCM VIFCM VDCM BGOOD IB_CM IB_IF IB_DET IB_CMP IB_TH
+.subckt aldwake_bias VDD VSS EN VGM VAUX VLOB VOCM VIFCM VDCM BGOOD READY HOLD_N OFF IB_CM IB_IF IB_DET IB_CMP IB_TH
+
+* Guess BGOOD set for the operating point
+* The latch is the one stored state in the chain. With no guess, Newton found
+* no operating point on several testbenches at ss_cold, and the transient
+* that ngspice starts instead can leave BGOOD low.
+.nodeset v(BGOOD)=1.62 v(BGOOD_N)=0
 
 * Generate the reference current
 * Use pfet_01v8_lvt mirrors, because a pfet_01v8 needs about 1.36 V of V_SG
@@ -11,15 +17,21 @@ XMP1 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=32 nf=4 ad=4.64 as=6.96 pd=
 XMP2 NG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ mirrors I_REF into XMN1
 
 * Start the loop from zero
-XMS1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up near 1 uA
+XMS1 SU VSS SUS VDD sky130_fd_pr__pfet_01v8_lvt l=20 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up near 1 uA
 XMS2 SU NG VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit overrides the pull-up
-XMS3 PG SU NG VSS sky130_fd_pr__nfet_01v8 l=1 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector, off once NG is up
+XMS3 PG SU NG VSS sky130_fd_pr__nfet_01v8_lvt l=0.5 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ injector, off once NG is up
 * Couple SU to the rising supply, because below about 0.6 V the weak
 * pull-up loses to leakage.
 XCSU VDD SU sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, outruns the leakage on a 10 us ramp
+* Cut the pull-up while the bias is off, because alone it draws about 1 uA.
+XSS1 SUS OFF VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series switch, on while RUN is high
+XSS2 SU OFF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the injector off while the bias is off
+* Kick the loop at RUN's rise
+* RUN_D rises after OFF has released SU, so the step reaches the injector.
+XCSK RUN_D SU sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, lifts SU near 0.65 VDD
 
 * Flag the bias as up
-* Hold BGOOD low for about 10 us after the loop starts and the comparator
+* Hold BSET low for about 10 us after the loop starts and the comparator
 * has headroom, so that it rises after a 10 us supply ramp even at ff_hot,
 * where I_REF comes up earliest and is largest. The detector swings above its
 * reference while the bias settles, and the comparator's output stage is not
@@ -35,9 +47,119 @@ XCDLY DLY VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF for the delay
 XMB1 BGN DLY VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMB2 BGN DLY VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Keep XMB4 a pfet_01v8, because an lvt device there leaks more than XMB3
-* conducts below about 0.5 V at ff_hot and BGOOD would follow VDD.
-XMB3 BGOOD BGN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB4 BGOOD BGN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* conducts below about 0.5 V at ff_hot and BSET would follow VDD.
+XMB3 BSET BGN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB4 BSET BGN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Latch BGOOD
+* BGOOD is a power-on flag. BSET sets it at the first rise, and only the
+* supply clears it, through the headroom sense once the wake-up delay has
+* run, so an EN rise never reruns the 10 us delay. XCQ and XCQB and the long
+* pull-ups of XLQ make it come up cleared.
+XLQN1 BGOOD CLEAR VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLQN2 BGOOD BGOOD_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLQP1 XLQM CLEAR VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLQP2 BGOOD BGOOD_N XLQM VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XLBN1 BGOOD_N BSET VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLBN2 BGOOD_N BGOOD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLBP1 XLBM BSET VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLBP2 BGOOD_N BGOOD XLBM VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCQ BGOOD VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+XCQB VDD BGOOD_N sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.1 pF
+XCLN1 CLEAR_N HSF XCLM VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLN2 XCLM DONE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLP1 CLEAR_N HSF VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCLP2 CLEAR_N DONE VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCIN CLEAR CLEAR_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCIP CLEAR CLEAR_N VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Run the bias while EN is high or BGOOD is low
+* Every logic pfet is a pfet_01v8. With V_GS at zero a pfet_01v8_lvt of
+* 1/0.35 leaks about 0.65 uA at ff_hot, which alone would spend the off-current
+* budget.
+XEIN EN_N EN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEIP EN_N EN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRNN1 RUN EN_N XRNM VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRNN2 XRNM BGOOD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRNP1 RUN EN_N VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRNP2 RUN BGOOD VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRIN OFF RUN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRIP OFF RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRDN RUN_D OFF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRDP RUN_D OFF VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Turn every current off while RUN is low
+* VGM and VAUX are left on their capacitors, because with VLOB at VSS the
+* quad and both replicas' quad copies are off and nothing discharges them.
+XONG NG OFF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beta multiplier and every sink
+XOPG PG RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_REF mirrors
+XOPF PF RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ I_FALL mirrors
+XOFD FD OFF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps XMF2 from conducting into R_F
+XOLB VLOB OFF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quad and replica quad copies
+XODL DLY OFF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no crowbar in BSET's inverters
+* Pull every sink's output to VDD while RUN is low
+* A diode that a sink feeds would otherwise be left floating and turn off
+* only by subthreshold decay, and the IF tails mirror it 48 times, so 1.6 us
+* after EN fell the chain still drew 6.6 uA at tt.
+XOUCM IB_CM RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOUIF IB_IF RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOUDET IB_DET RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOUCMP IB_CMP RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOUTH IB_TH RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOHS HS OFF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ headroom read as good
+
+* Time the wake-up
+* The delay current mixes I_REF and I_FALL as the main pair's current does,
+* so it stays within about 20% over corners.
+XWR WD PG VDD VDD sky130_fd_pr__pfet_01v8_lvt l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ I_REF share, about 0.26 uA
+XWF WD PF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ I_FALL share, about 1 uA
+XCW WD VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4.05 pF, about 3 us to the inverter's trip
+XOWD WD OFF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restarts the delay at every RUN rise
+XWIN WD_N WD VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long devices limit the crowbar on the slow ramp
+XWIP WD_N WD VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XWON DONE WD_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XWOP DONE WD_N VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Filter the headroom flag
+* HS dipped for a few nanoseconds when the hold ended on some ss_cold samples,
+* which cleared BGOOD through CLEAR. A supply fault lasts far longer than 1 us.
+XRHS HS HSF VSS sky130_fd_pr__res_high_po w=0.35 l=536 $ 500 kohm with 2 pF, 1 us
+XCHS HSF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* Release the links once EN, BGOOD, the headroom and the delay agree
+XHIN HS_OK HSF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHIP HS_OK HSF VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA1N1 GATE_A EN XA1M VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA1N2 XA1M BGOOD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA1P1 GATE_A EN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA1P2 GATE_A BGOOD VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA2N1 GATE_B HS_OK XA2M VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA2N2 XA2M DONE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA2P1 GATE_B HS_OK VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XA2P2 GATE_B DONE VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRLN1 RELEASE GATE_A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRLN2 RELEASE GATE_B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRLP1 XRLM GATE_A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRLP2 RELEASE GATE_B XRLM VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRLIN RELEASE_N RELEASE VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRLIP RELEASE_N RELEASE VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHON1 HOLD_N RUN XHOM VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHON2 XHOM RELEASE_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHOP1 HOLD_N RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHOP2 HOLD_N RELEASE_N VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Delay READY behind the release
+* A link released under a signal keeps the instantaneous IF voltage, so WAKE
+* waits at least 0.3 us at ff_hot, where R and C are low.
+XRDY RELEASE RD VSS sky130_fd_pr__res_high_po w=0.35 l=376 $ 350 kohm with 2 pF, 0.48 us to the trip at tt
+XCDY RD VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XRDR RD RELEASE_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties RD at once when the release ends, so its inverter does not idle half-on
+XDIN RD_N RD VSS VSS sky130_fd_pr__nfet_01v8 l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDIP RD_N RD VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRYN1 READY RELEASE_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRYN2 READY RD_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRYP1 XRYM RELEASE_N VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRYP2 READY RD_N XRYM VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Sense the comparator's headroom
 * A time alone does not cover a slow supply ramp. Below about 1.2 V at ff_hot
@@ -105,12 +227,15 @@ XRQ QS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=29.6 $ 7 kohm, 0.35 V drain ta
 * Divide VDD for common modes
 * VIFCM and VDCM sit at two thirds of VDD, so the IF tails and the detector
 * followers keep their headroom and DET stays high enough for the comparator.
-XRO1 VDD VOCM VSS sky130_fd_pr__res_high_po w=0.35 l=296 $ 3 uA string, VOCM at 0.555 VDD
+XRO1 VOT VOCM VSS sky130_fd_pr__res_high_po w=0.35 l=296 $ 3 uA string, VOCM at 0.555 VDD
 XRO2 VOCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=368
-XRI1 VDD VIFCM VSS sky130_fd_pr__res_high_po w=0.35 l=166 $ VIFCM at 2/3 VDD
+XRI1 VIT VIFCM VSS sky130_fd_pr__res_high_po w=0.35 l=166 $ VIFCM at 2/3 VDD
 XRI2 VIFCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=333
-XRD1 VDD VDCM VSS sky130_fd_pr__res_high_po w=0.35 l=166 $ VDCM at 2/3 VDD
+XRD1 VDT VDCM VSS sky130_fd_pr__res_high_po w=0.35 l=166 $ VDCM at 2/3 VDD
 XRD2 VDCM VSS VSS sky130_fd_pr__res_high_po w=0.35 l=333
+XSO VOT OFF VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cuts the string while the bias is off, 0.1% of it
+XSI VIT OFF VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSD VDT OFF VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCO VOCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, settles in about 0.2 us
 XCI VIFCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCD VDCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -155,5 +280,31 @@ CwIBIF IB_IF VSS 3f
 CwIBDET IB_DET VSS 3f
 CwIBCMP IB_CMP VSS 3f
 CwIBTH IB_TH VSS 3f
+
+CwRUN RUN VSS 2f
+CwOFF OFF VSS 2f
+CwRUND RUN_D VSS 2f
+CwENN EN_N VSS 2f
+CwSUS SUS VSS 2f
+CwBSET BSET VSS 2f
+CwBGOODN BGOOD_N VSS 2f
+CwCLEAR CLEAR VSS 2f
+CwCLEARN CLEAR_N VSS 2f
+CwWD WD VSS 2f
+CwWDN WD_N VSS 2f
+CwDONE DONE VSS 2f
+CwHSOK HS_OK VSS 2f
+CwHSF HSF VSS 2f
+CwGATEA GATE_A VSS 2f
+CwGATEB GATE_B VSS 2f
+CwRELEASE RELEASE VSS 2f
+CwRELEASEN RELEASE_N VSS 2f
+CwRD RD VSS 2f
+CwRDN RD_N VSS 2f
+CwREADY READY VSS 2f
+CwHOLDN HOLD_N VSS 2f
+CwVOT VOT VSS 2f
+CwVIT VIT VSS 2f
+CwVDT VDT VSS 2f
 
 .ends

@@ -1,5 +1,5 @@
 * aldwake wake comparator
-.subckt aldwake_comparator DET DREF BGOOD WAKE IB_CMP IB_TH VDD VSS
+.subckt aldwake_comparator DET DREF READY OFF WAKE IB_CMP IB_TH VDD VSS
 
 * Mirror IB_CMP to the tail
 XPB IB_CMP IB_CMP VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA diode
@@ -15,6 +15,9 @@ XM2 Y REFG TAIL TAIL sky130_fd_pr__pfet_01v8_lvt l=4 w=40 nf=4 ad=5.8 as=8.7 pd=
 * release by about 150 ns. The diode side only drifts down in subthreshold.
 XM3 X X VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ low V_GS leaves the pair in saturation
 XM4 Y X VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=16 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* Ground Y while the chain is off. Left floating on its charge it kept XM8
+* on, and the level shifter drew 18 uA at ff_hot long after EN fell.
+XOFF Y OFF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Add hysteresis while WAKE is high
 * The extra current into Y holds WAKE until the pair is unbalanced by as much,
@@ -31,11 +34,11 @@ XM8 P Y VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=
 XM9 P P VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM10 Z P VDD VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Gate with BGOOD
+* Gate with READY
 XNA1 NW Z NM VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNA2 NM BGOOD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA2 NM READY VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPA1 NW Z VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for 1.62 V
-XPA2 NW BGOOD VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPA2 NW READY VDD VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Drive WAKE
 XNO WAKE NW VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ edges of a few ns into 1 pF

@@ -1,10 +1,14 @@
 * aldwake IF amplifier
-.subckt aldwake_ifamp INP INN AP AN VIFCM IB_IF VDD VSS
+.subckt aldwake_ifamp INP INN AP AN VIFCM IB_IF HOLD_N OFF VDD VSS
 
 * Mirror IB_IF to the tails
 XPD IB_IF IB_IF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ two 10 uA fingers
 XPM NREF IB_IF VDD VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one finger, 10 uA reference
 XND NREF NREF VSS VSS sky130_fd_pr__nfet_01v8 l=2 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit finger of every tail
+* Ground NREF while the chain is off. Left to XND, it decays only by
+* subthreshold conduction, and the tails carry 48 times that current, 2.8 uA
+* at tt 2 us after EN falls.
+XOFF NREF OFF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Couple the inputs
 * Give every link a 1 us time constant. A burst that stops abruptly leaves
@@ -61,6 +65,31 @@ XM3N AP G3N S3 VSS sky130_fd_pr__nfet_01v8 l=0.3 w=48 nf=4 ad=6.96 as=10.44 pd=4
 XL3P VDD AP VSS sky130_fd_pr__res_high_po w=1.41 l=17 $ 4.2 kohm, sets the detector drive swing
 XL3N VDD AN VSS sky130_fd_pr__res_high_po w=1.41 l=17
 
+* Hold the links while the chain wakes up
+* Each switch shorts its link resistor while HOLD_N is low, so the mixer's
+* offset step at LO start charges the link capacitors and reaches no stage.
+* An nfet at VIFCM would have too little V_GS at ss_cold.
+XH1P G1P HOLD_N VIFCM VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 3 kohm at ss_cold, 20 ns with its link
+XH1N G1N HOLD_N VIFCM VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XH2P G2P HOLD_N VIFCM VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XH2N G2N HOLD_N VIFCM VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XH3P G3P HOLD_N VIFCM VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XH3N G3N HOLD_N VIFCM VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Drive VIFCM during the hold
+* The bias divider alone would take over a microsecond to charge the six
+* links. This divider has its ratio from identical units and switches of
+* resistance in the same ratio, so VIFCM does not move at the release.
+* Keep XHT a high-threshold device, because an lvt or a standard short pfet
+* leaks enough at ff_hot to lift VIFCM in the always-on mode.
+XHI1 HOLD HOLD_N VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives only the gate of XHB
+XHI2 HOLD HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ not lvt, which leaks at ff_hot while off
+XHT HT HOLD_N VDD VDD sky130_fd_pr__pfet_01v8_hvt l=0.15 w=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 120 ohm, under 2% of its unit
+XHR1 HT VIFCM VSS sky130_fd_pr__res_high_po w=1 l=21.89 $ 7.5 kohm unit, 80 uA at 1.8 V
+XHR2 VIFCM HM VSS sky130_fd_pr__res_high_po w=1 l=21.89
+XHR3 HM HB VSS sky130_fd_pr__res_high_po w=1 l=21.89
+XHB HB HOLD VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3.25 nf=1 ad=0.94 as=0.94 pd=7.08 ps=7.08 $ twice XHT's resistance
+
 * Wire loads
 Cw1 G1P VSS 2f
 Cw2 G1N VSS 2f
@@ -78,4 +107,8 @@ Cw13 G3N VSS 2f
 Cw14 AP VSS 5f
 Cw15 AN VSS 5f
 Cw16 NREF VSS 3f
+Cw17 HOLD VSS 2f
+Cw18 HT VSS 2f
+Cw19 HM VSS 2f
+Cw20 HB VSS 2f
 .ends

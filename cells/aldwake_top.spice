@@ -1,14 +1,14 @@
 * aldwake top level
-.subckt aldwake_top RFP RFN LOP LON WAKE VDD VSS
+.subckt aldwake_top RFP RFN LOP LON EN WAKE READY VDD VSS
 
 * Bias and references
-Xbias VDD VSS VGM VAUX VLOB VOCM VIFCM VDCM BGOOD IB_CM IB_IF IB_DET IB_CMP IB_TH aldwake_bias
+Xbias VDD VSS EN VGM VAUX VLOB VOCM VIFCM VDCM BGOOD READY HOLD_N OFF IB_CM IB_IF IB_DET IB_CMP IB_TH aldwake_bias
 
 * Signal path
 Xmixer RFP RFN LOP LON IFP IFN VGM VAUX VLOB VOCM IB_CM VDD VSS aldwake_mixer
-Xifamp IFP IFN AP AN VIFCM IB_IF VDD VSS aldwake_ifamp
-Xenvdet AP AN DET DREF VDCM IB_DET VDD VSS aldwake_envdet
-Xcomparator DET DREF BGOOD WAKE IB_CMP IB_TH VDD VSS aldwake_comparator
+Xifamp IFP IFN AP AN VIFCM IB_IF HOLD_N OFF VDD VSS aldwake_ifamp
+Xenvdet AP AN DET DREF VDCM IB_DET HOLD_N OFF VDD VSS aldwake_envdet
+Xcomparator DET DREF READY OFF WAKE IB_CMP IB_TH VDD VSS aldwake_comparator
 
 * Estimate wire loads between blocks
 * About 100 to 200 um of route each at 0.1 fF/um
@@ -25,6 +25,9 @@ CwVOCM VOCM VSS 20f
 CwVIFCM VIFCM VSS 20f
 CwVDCM VDCM VSS 20f
 CwBGOOD BGOOD VSS 20f
+CwREADY READY VSS 20f
+CwHOLDN HOLD_N VSS 40f
+CwOFF OFF VSS 40f
 CwIBCM IB_CM VSS 20f
 CwIBIF IB_IF VSS 20f
 CwIBDET IB_DET VSS 20f

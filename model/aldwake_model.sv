@@ -28,17 +28,22 @@ module aldwake_model #(
     parameter real HYSTERESIS_V = 4.78e-3,
     parameter real COMPARATOR_DELAY_NS = 45.4,
 
+    // Enable
+    parameter real WAKEUP_NS = 3000.0,
+
     // Model step
     parameter real STEP_NS = 1.0
 ) (
     input  logic clk,
+    input  logic enable,
     input  logic burst,
     input  real  power_dbm,
     output real  emf_v,
     output real  if_v,
     output real  amplifier_v,
     output real  detector_v,
-    output logic wake
+    output logic wake,
+    output logic ready
 );
 
     localparam real PI = 3.141592653589793;
@@ -53,6 +58,7 @@ module aldwake_model #(
     localparam int IF_DELAY_STEPS = $rtoi(IF_DELAY_NS / STEP_NS + 0.5);
     localparam int DETECTOR_DELAY_STEPS = $rtoi(DETECTOR_DELAY_NS / STEP_NS + 0.5);
     localparam int COMPARATOR_DELAY_STEPS = $rtoi(COMPARATOR_DELAY_NS / STEP_NS + 0.5);
+    localparam int WAKEUP_STEPS = $rtoi(WAKEUP_NS / STEP_NS + 0.5);
 
     // Take the source EMF amplitude of the tone
     always @* emf_v = burst ? $sqrt(SOURCE_OHM * 1.0e-3 * 10.0 ** (power_dbm / 10.0)) : 0.0;
@@ -104,25 +110,40 @@ module aldwake_model #(
         detector_v <= detector_v + (target_history[DETECTOR_DELAY_STEPS] - detector_v) * STEP_NS / DETECTOR_TAU_NS;
 
     // Compare with hysteresis
+    logic decision;
     logic above;
-    always @* above = wake ? detector_v > TRIP_V - HYSTERESIS_V : detector_v > TRIP_V;
+    always @* above = decision ? detector_v > TRIP_V - HYSTERESIS_V : detector_v > TRIP_V;
 
     // Hold each decision for the comparator's delay
     // The delay is fitted behind the model's own detector crossing on a -40 dBm
     // burst, so it is longer than that of a clean step on the comparator alone.
     int pending_steps;
     initial begin
-        wake = 1'b0;
+        decision = 1'b0;
         pending_steps = 0;
     end
     always @(posedge clk) begin
-        if (above == wake)
+        if (above == decision)
             pending_steps <= 0;
         else if (pending_steps + 1 >= COMPARATOR_DELAY_STEPS) begin
-            wake <= above;
+            decision <= above;
             pending_steps <= 0;
         end else
             pending_steps <= pending_steps + 1;
     end
+
+    // Raise READY once EN has stayed high for the wake-up delay
+    int enabled_steps;
+    initial enabled_steps = 0;
+    always @(posedge clk or negedge enable) begin
+        if (!enable)
+            enabled_steps <= 0;
+        else if (enabled_steps < WAKEUP_STEPS)
+            enabled_steps <= enabled_steps + 1;
+    end
+    assign ready = enable && enabled_steps >= WAKEUP_STEPS;
+
+    // Hold WAKE low until READY
+    assign wake = ready && decision;
 
 endmodule

@@ -5,6 +5,7 @@ module aldwake_testmode (
     input  logic TRST_N,
     input  logic TESTEN,
     input  logic WAKE,
+    input  logic READY,
     output logic TDO,
     output logic TDO_VALID
 );
@@ -15,7 +16,7 @@ module aldwake_testmode (
     // WAITING follows reset and the shift, and leaves only when TESTEN is seen low
     typedef enum logic [1:0] {
         WAITING,
-        READY,
+        ARMED,
         COUNTING,
         SHIFTING
     } test_state;
@@ -43,6 +44,19 @@ module aldwake_testmode (
         end else begin
             wake_first_stage <= WAKE;
             wake_synchronised <= wake_first_stage;
+        end
+    end
+
+    // Synchronise READY
+    logic ready_first_stage;
+    logic ready_synchronised;
+    always_ff @(posedge TCLK or negedge reset_n) begin
+        if (!reset_n) begin
+            ready_first_stage <= 1'b0;
+            ready_synchronised <= 1'b0;
+        end else begin
+            ready_first_stage <= READY;
+            ready_synchronised <= ready_first_stage;
         end
     end
 
@@ -77,7 +91,7 @@ module aldwake_testmode (
             shift_bit <= '0;
             TDO_VALID <= 1'b0;
         end else if (!TESTEN) begin
-            state <= READY;
+            state <= ARMED;
             window_cycle <= '0;
             wake_count <= '0;
             wake_armed <= 1'b0;
@@ -86,20 +100,34 @@ module aldwake_testmode (
             TDO_VALID <= 1'b0;
         end else begin
             case (state)
-                READY: begin
-                    state <= COUNTING;
+                ARMED: begin
+                    if (ready_synchronised)
+                        state <= COUNTING;
                 end
+
+                // READY low drops the window without a frame and waits for
+                // READY again, because WAKE is not valid while it is low. It
+                // wins over the window's last cycle.
                 COUNTING: begin
-                    wake_armed <= !wake_synchronised;
-                    wake_count <= next_count;
-                    window_cycle <= window_cycle + 1'b1;
-                    if (window_cycle == WINDOW_CYCLES - 1) begin
-                        state <= SHIFTING;
+                    if (!ready_synchronised) begin
+                        state <= ARMED;
+                        window_cycle <= '0;
+                        wake_count <= '0;
                         wake_armed <= 1'b0;
-                        shift_register <= next_count;
-                        TDO_VALID <= 1'b1;
+                    end else begin
+                        wake_armed <= !wake_synchronised;
+                        wake_count <= next_count;
+                        window_cycle <= window_cycle + 1'b1;
+                        if (window_cycle == WINDOW_CYCLES - 1) begin
+                            state <= SHIFTING;
+                            wake_armed <= 1'b0;
+                            shift_register <= next_count;
+                            TDO_VALID <= 1'b1;
+                        end
                     end
                 end
+
+                // A started shift ignores READY, because its count is complete
                 SHIFTING: begin
                     shift_register <= {shift_register[COUNT_BITS - 2:0], 1'b0};
                     shift_bit <= shift_bit + 1'b1;
@@ -108,6 +136,7 @@ module aldwake_testmode (
                         TDO_VALID <= 1'b0;
                     end
                 end
+
                 default: begin
                 end
             endcase

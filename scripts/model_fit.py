@@ -46,6 +46,7 @@ SOURCES = {
     "TRIP_V": "comparator.sp",
     "HYSTERESIS_V": "comparator.sp",
     "COMPARATOR_DELAY_NS": "model/detector.sp",
+    "WAKEUP_NS": "model/wakeup.sp",
 }
 
 FitError = SimulationError
@@ -576,6 +577,10 @@ def fit_blocks(run):
     if not comparator_delay > 0:
         raise FitError(f"WAKE rose {wake_after * 1e9:.1f} ns after the step, before the model's detector crossing")
 
+    print("model: wake-up time from EN's rise to READY", flush=True)
+    wakeup = read_figures(run.deck(FIT_BENCHES / "wakeup.sp"), ["wakeup_ns", "iref_ua"])
+    irefs.append(wakeup["iref_ua"])
+
     parameters = dict(mixer_parameters)
     parameters.update({
         "DETECTOR_GAIN_PER_V": detector_gain,
@@ -585,6 +590,7 @@ def fit_blocks(run):
         "TRIP_V": trip_v,
         "HYSTERESIS_V": trip["hysteresis_mv"] / 1e3,
         "COMPARATOR_DELAY_NS": comparator_delay * 1e9,
+        "WAKEUP_NS": wakeup["wakeup_ns"],
     })
     details = {
         "lo_gate_mv": 1e3 * lo_gate,

@@ -23,6 +23,10 @@ CASES = (
     "dr11_testen_fall_shift",
     "dr11_trst_window",
     "dr11_saturation",
+    "ready_low_at_testen",
+    "ready_fall_window",
+    "ready_fall_shift",
+    "burst_while_not_ready",
 )
 PHASES = ("reset_clock_stopped", "reset_inputs_changing", "released_testen_low")
 

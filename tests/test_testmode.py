@@ -21,14 +21,18 @@ def test_clean_bench_log():
     assert failures == 0
     assert statuses["dr11_drop_run_end"] == "blind_spot"
     assert statuses["dr11_saturation"] == "pass"
+    assert statuses["ready_fall_shift"] == "pass"
     assert len(statuses) == len(testmode.CASES)
 
 
 def test_failed_case_is_counted():
+    # the planted fault also counts the burst across READY's rise
     failures, statuses = testmode.read_bench(case_text("testmode_bench_fault.log"))
-    assert failures == 1
+    assert failures == 2
     assert statuses["dr11_wake_high_at_open"] == "FAIL"
+    assert statuses["burst_while_not_ready"] == "FAIL"
     assert statuses["clean"] == "pass"
+    assert statuses["ready_fall_window"] == "pass"
 
 
 @pytest.mark.parametrize("case", [
@@ -40,6 +44,15 @@ def test_failed_case_is_counted():
 def test_bad_bench_log_fails(case):
     with pytest.raises(testmode.LogicError):
         testmode.read_bench(case_text(case))
+
+
+def test_log_without_ready_cases_fails():
+    ready_cases = ("ready_low_at_testen", "ready_fall_window", "ready_fall_shift", "burst_while_not_ready")
+    lines = [line for line in case_text("testmode_bench_good.log").splitlines()
+             if not line.startswith(tuple(f"case {name} " for name in ready_cases))]
+    assert len(lines) == len(testmode.CASES) - len(ready_cases) + 2
+    with pytest.raises(testmode.LogicError):
+        testmode.read_bench("\n".join(lines) + "\n")
 
 
 def test_bench_case_twice_fails():

@@ -27,10 +27,11 @@ Cn blockn RFN 100p
 * LO source pair
 * 905 MHz trapezoids of 0.6 V open-circuit amplitude with 100 ps edges.
 * Each period starts halfway up its rising edge, so the operating point sees
-* the LO at its average and the quad's gate links start charged.
-.subckt bench_lo_source LOP LON freq=905e6
-Vp emfp 0 PWL(0 0 50p 0.6 {0.5 / freq - 50p} 0.6 {0.5 / freq + 50p} -0.6 {1 / freq - 50p} -0.6 {1 / freq} 0) r=0
-Vn emfn 0 PWL(0 0 50p -0.6 {0.5 / freq - 50p} -0.6 {0.5 / freq + 50p} 0.6 {1 / freq - 50p} 0.6 {1 / freq} 0) r=0
+* the LO at its average and the quad's gate links start charged. A source
+* given a start time rests at 0 V until then.
+.subckt bench_lo_source LOP LON freq=905e6 start=0
+Vp emfp 0 PWL(0 0 50p 0.6 {0.5 / freq - 50p} 0.6 {0.5 / freq + 50p} -0.6 {1 / freq - 50p} -0.6 {1 / freq} 0) r=0 td={start}
+Vn emfn 0 PWL(0 0 50p -0.6 {0.5 / freq - 50p} -0.6 {0.5 / freq + 50p} 0.6 {1 / freq - 50p} 0.6 {1 / freq} 0) r=0 td={start}
 Rp emfp LOP 50
 Rn emfn LON 50
 .ends bench_lo_source

@@ -14,9 +14,9 @@ Btonen an cm V = -0.5e-3 * sin(6.283185307179586 * 10e6 * time)
 + * ({stepping} > 0.5 ? (time < 0.6e-6 ? {quiet_amp_mv} : {burst_amp_mv}) : {tone_amp})
 
 * Bias the detector and its comparator
-Xbias vdd 0 vgm vaux vlob vocm vifcm vdcm bgood ibcm ibif ibdet ibcmp ibth aldwake_bias
-Xenvdet ap an det dref vdcm ibdet vdd 0 aldwake_envdet
-Xcomparator det dref bgood wake ibcmp ibth vdd 0 aldwake_comparator
+Xbias vdd 0 vdd vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
+Xenvdet ap an det dref vdcm ibdet holdn off vdd 0 aldwake_envdet
+Xcomparator det dref ready off wake ibcmp ibth vdd 0 aldwake_comparator
 Cwake wake 0 1p
 
 .control

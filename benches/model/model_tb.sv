@@ -21,20 +21,20 @@ module model_tb;
     aldwake_model #(
 `include "model_parameters.svh"
     ) quiet_model (
-        .clk(clk), .burst(1'b1), .power_dbm(QUIET_DBM), .emf_v(quiet_emf_v), .if_v(quiet_if_v),
-        .amplifier_v(), .detector_v(), .wake()
+        .clk(clk), .enable(1'b1), .burst(1'b1), .power_dbm(QUIET_DBM),
+        .emf_v(quiet_emf_v), .if_v(quiet_if_v), .amplifier_v(), .detector_v(), .wake(), .ready()
     );
     aldwake_model #(
 `include "model_parameters.svh"
     ) burst_model (
-        .clk(clk), .burst(1'b1), .power_dbm(BURST_DBM), .emf_v(burst_emf_v), .if_v(burst_if_v),
-        .amplifier_v(), .detector_v(), .wake()
+        .clk(clk), .enable(1'b1), .burst(1'b1), .power_dbm(BURST_DBM),
+        .emf_v(burst_emf_v), .if_v(burst_if_v), .amplifier_v(), .detector_v(), .wake(), .ready()
     );
     aldwake_model #(
 `include "model_parameters.svh"
     ) tone_model (
-        .clk(clk), .burst(1'b1), .power_dbm(TONE_DBM), .emf_v(tone_emf_v), .if_v(tone_if_v),
-        .amplifier_v(), .detector_v(), .wake()
+        .clk(clk), .enable(1'b1), .burst(1'b1), .power_dbm(TONE_DBM),
+        .emf_v(tone_emf_v), .if_v(tone_if_v), .amplifier_v(), .detector_v(), .wake(), .ready()
     );
 
     // Ramp the power slowly for the threshold
@@ -47,8 +47,8 @@ module model_tb;
     aldwake_model #(
 `include "model_parameters.svh"
     ) ramp_model (
-        .clk(clk), .burst(1'b1), .power_dbm(ramp_dbm), .emf_v(), .if_v(),
-        .amplifier_v(), .detector_v(), .wake(ramp_wake)
+        .clk(clk), .enable(1'b1), .burst(1'b1), .power_dbm(ramp_dbm),
+        .emf_v(), .if_v(), .amplifier_v(), .detector_v(), .wake(ramp_wake), .ready()
     );
     always @(posedge ramp_wake)
         if (!tripped) begin
@@ -61,13 +61,21 @@ module model_tb;
     logic step_wake;
     real wake_at_ns = 0.0;
     logic woke = 1'b0;
-    initial #(STEP_AT_NS) step_dbm = BURST_DBM;
+    logic step_ready;
+    real step_at_ns = -1.0;
     aldwake_model #(
 `include "model_parameters.svh"
     ) step_model (
-        .clk(clk), .burst(1'b1), .power_dbm(step_dbm), .emf_v(), .if_v(),
-        .amplifier_v(), .detector_v(), .wake(step_wake)
+        .clk(clk), .enable(1'b1), .burst(1'b1), .power_dbm(step_dbm),
+        .emf_v(), .if_v(), .amplifier_v(), .detector_v(), .wake(step_wake), .ready(step_ready)
     );
+
+    // Step once the model is ready, as the whole-chain latency testbench does
+    initial begin
+        wait (step_ready);
+        #(STEP_AT_NS) step_dbm = BURST_DBM;
+        step_at_ns = $realtime;
+    end
     always @(posedge step_wake)
         if (!woke) begin
             wake_at_ns = $realtime;
@@ -76,7 +84,8 @@ module model_tb;
 
     // Report the raw figures once the step has settled and the ramp trips or ends
     initial begin
-        #(STEP_AT_NS + 2000.0);
+        wait (step_at_ns > 0.0);
+        #2000.0;
         fork
             wait (tripped);
             #(RAMP_NS);
@@ -89,8 +98,8 @@ module model_tb;
             $display("trip_dbm = %.6f", trip_dbm);
         else
             $display("model_tb: WAKE never rose on the ramp");
-        if (woke && wake_at_ns > STEP_AT_NS)
-            $display("latency_ns = %.3f", wake_at_ns - STEP_AT_NS);
+        if (woke && wake_at_ns > step_at_ns)
+            $display("latency_ns = %.3f", wake_at_ns - step_at_ns);
         else if (woke)
             $display("model_tb: WAKE rose at %.1f ns, before the burst", wake_at_ns);
         else

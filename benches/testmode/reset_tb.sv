@@ -9,6 +9,7 @@ module reset_tb;
     logic TRST_N = 1'bx;
     logic TESTEN = 1'bx;
     logic WAKE = 1'bx;
+    logic READY = 1'bx;
     wire TDO;
     wire TDO_VALID;
     aldwake_testmode dut (
@@ -16,6 +17,7 @@ module reset_tb;
         .TRST_N(TRST_N),
         .TESTEN(TESTEN),
         .WAKE(WAKE),
+        .READY(READY),
         .TDO(TDO),
         .TDO_VALID(TDO_VALID)
     );
@@ -65,6 +67,7 @@ module reset_tb;
         #(37.0);
         TESTEN = scrambled();
         WAKE = scrambled();
+        READY = scrambled();
     end
 
     initial begin
@@ -77,11 +80,12 @@ module reset_tb;
         inputs_scrambled = 1'b1;
         check_outputs("reset_inputs_changing", 500);
 
-        // Release reset between clock edges with TESTEN low and WAKE still scrambled
-        // TESTEN is set after the scrambler's last pending change.
+        // Release reset between clock edges with TESTEN low, READY high and WAKE still scrambled
+        // TESTEN and READY are set after the scrambler's last pending change.
         @(posedge TCLK);
         inputs_scrambled = 1'b0;
         #(40.0) TESTEN = 1'b0;
+        READY = 1'b1;
         fork
             repeat (200) begin
                 #(37.0);

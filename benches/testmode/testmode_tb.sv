@@ -17,6 +17,9 @@ module testmode_tb;
     // TCLK's first rise falls at no simple fraction of the 1 us bit grid
     localparam real TCLK_PHASE_NS = 37.3;
 
+    // READY passes two flops, and the window opens at the next TCLK rise
+    localparam int READY_TO_OPENING = 3;
+
     // Clocks
     logic model_clock = 1'b0;
     always #0.5 model_clock = ~model_clock;
@@ -32,7 +35,9 @@ module testmode_tb;
         end
     end
 
-    // Chain model
+    // Chain model, enabled by the bench as the PMIC would
+    logic EN = 1'b1;
+    wire READY;
     logic burst = 1'b0;
     real power_dbm = ONE_DBM;
     real emf_v;
@@ -42,13 +47,15 @@ module testmode_tb;
     logic chain_wake;
     aldwake_model chain (
         .clk(model_clock),
+        .enable(EN),
         .burst(burst),
         .power_dbm(power_dbm),
         .emf_v(emf_v),
         .if_v(if_v),
         .amplifier_v(amplifier_v),
         .detector_v(detector_v),
-        .wake(chain_wake)
+        .wake(chain_wake),
+        .ready(READY)
     );
 
     // WAKE from the chain, or driven directly where the chain is too slow
@@ -66,6 +73,7 @@ module testmode_tb;
         .TRST_N(TRST_N),
         .TESTEN(TESTEN),
         .WAKE(WAKE),
+        .READY(READY),
         .TDO(TDO),
         .TDO_VALID(TDO_VALID)
     );
@@ -131,26 +139,50 @@ module testmode_tb;
             @(negedge TCLK);
     endtask
 
+    // Mark a window from its opening for its 1024 cycles
+    // Each mark has its own number, so a window that READY drops cannot close a later one.
+    int mark_number = 0;
+    task automatic mark_window(input int opening);
+        int own_number;
+        mark_number = mark_number + 1;
+        own_number = mark_number;
+        fork
+            begin
+                wait_until_cycle(opening);
+                if (mark_number == own_number)
+                    window_marked = 1'b1;
+                wait_until_cycle(opening + WINDOW_CYCLES - 2);
+                if (mark_number == own_number)
+                    window_marked = 1'b0;
+            end
+        join_none
+    endtask
+
+    task automatic unmark_window();
+        mark_number = mark_number + 1;
+        window_marked = 1'b0;
+    endtask
+
     task automatic set_testen(input logic level);
         @(posedge TCLK);
         #(TESTEN_DELAY_NS) TESTEN = level;
     endtask
 
-    // Open a window from READY and return the cycle of its first TCLK edge
+    // Open a window with READY high and return the cycle of its first TCLK edge
     task automatic open_window(output int opening);
         set_testen(1'b0);
         repeat (2) @(posedge TCLK);
         clear_monitor();
         set_testen(1'b1);
         opening = cycle + 1;
-        fork
-            begin
-                wait_until_cycle(opening);
-                window_marked = 1'b1;
-                wait_until_cycle(opening + WINDOW_CYCLES - 2);
-                window_marked = 1'b0;
-            end
-        join_none
+        mark_window(opening);
+    endtask
+
+    // Return the opening of a window that waits with TESTEN high for READY
+    task automatic await_ready(output int opening);
+        @(posedge READY);
+        opening = cycle + READY_TO_OPENING;
+        mark_window(opening);
     endtask
 
     // Play a pattern of 1 us bits: 1 is a -40 dBm one, d a dropped one, 0 no burst
@@ -248,11 +280,17 @@ module testmode_tb;
         int partial_samples;
         logic [COUNT_BITS - 1:0] partial_bits;
         bit partial_ok;
+        int testen_cycle;
+        int first_opening;
 
         clear_monitor();
 
         // Reset with TESTEN low, released between TCLK edges
         #(TCLK_PERIOD_NS * 5.0 + 13.0) TRST_N = 1'b1;
+        repeat (4) @(posedge TCLK);
+
+        // Wait for READY, with EN high from the start
+        wait (READY === 1'b1);
         repeat (4) @(posedge TCLK);
 
         // Clean isolated ones, spaced by one to four zeros
@@ -388,6 +426,109 @@ module testmode_tb;
         ok &= wake_rises > 255;
         report("dr11_saturation", ok, $sformatf("%s, %0d WAKE assertions", summary, wake_rises), "pass");
         direct = 1'b0;
+
+        // READY low when TESTEN rises holds the window until READY rises
+        EN = 1'b0;
+        set_testen(1'b0);
+        repeat (2) @(posedge TCLK);
+        clear_monitor();
+        set_testen(1'b1);
+        testen_cycle = cycle;
+        repeat (100) @(posedge TCLK);
+        #(23.0) EN = 1'b1;
+        await_ready(opening);
+        pattern = repeat_text("100", 9);
+        fork
+            begin
+                #(2083);
+                play(pattern);
+            end
+        join_none
+        wait_until_cycle(opening + WINDOW_CYCLES + COUNT_BITS + 4);
+        judge_frame(opening, assertions(pattern), ok, summary);
+        ok &= wake_rises == assertions(pattern);
+        report("ready_low_at_testen", ok,
+            $sformatf("window opened %0d cycles after TESTEN, %s, %0d WAKE assertions",
+                opening - testen_cycle, summary, wake_rises), "pass");
+
+        // READY falling mid-window drops the window, and a new one opens once READY is back
+        open_window(opening);
+        fork
+            begin
+                #(1777);
+                play(repeat_text("10", 20));
+            end
+        join_none
+        wait_until_cycle(opening + 500);
+        EN = 1'b0;
+        unmark_window();
+        clear_monitor();
+        #(1000) EN = 1'b1;
+        first_opening = opening;
+        await_ready(opening);
+        pattern = repeat_text("1000", 8);
+        fork
+            begin
+                #(3389);
+                play(pattern);
+            end
+        join_none
+        wait_until_cycle(opening + WINDOW_CYCLES + COUNT_BITS + 4);
+        judge_frame(opening, assertions(pattern), ok, summary);
+        ok &= wake_rises == assertions(pattern);
+        report("ready_fall_window", ok,
+            $sformatf("EN low at cycle 500 after 20 ones, new window %0d cycles after the first, %s",
+                opening - first_opening, summary), "pass");
+
+        // READY falling mid-shift lets the shift finish, and no window opens until TESTEN falls
+        pattern = repeat_text("10", 40);
+        open_window(opening);
+        fork
+            begin
+                #(1211);
+                play(pattern);
+            end
+        join_none
+        wait_until_cycle(opening + WINDOW_CYCLES + 3);
+        EN = 1'b0;
+        fork
+            #(1000) EN = 1'b1;
+        join_none
+        wait_until_cycle(opening + WINDOW_CYCLES + COUNT_BITS + 4);
+        judge_frame(opening, assertions(pattern), ok, summary);
+        watch_quiet(1100, quiet, quiet_summary);
+        report("ready_fall_shift", ok && quiet,
+            $sformatf("EN low after 3 bits of 40, %s; with TESTEN still high, %s", summary, quiet_summary), "pass");
+
+        // Ones while READY is low, and a burst across READY's rise, are not counted
+        // The chain holds WAKE low until READY, and then raises it with the burst
+        // still on, so WAKE is already high when the window opens.
+        EN = 1'b0;
+        set_testen(1'b0);
+        repeat (2) @(posedge TCLK);
+        clear_monitor();
+        set_testen(1'b1);
+        play("1010100");
+        fork
+            play("11111111");
+        join_none
+        #(1000) EN = 1'b1;
+        await_ready(opening);
+        wait_until_cycle(opening);
+        wake_at_opening = WAKE;
+        pattern = repeat_text("100", 6);
+        fork
+            begin
+                #(5603);
+                play(pattern);
+            end
+        join_none
+        wait_until_cycle(opening + WINDOW_CYCLES + COUNT_BITS + 4);
+        judge_frame(opening, assertions(pattern), ok, summary);
+        ok &= wake_at_opening && wake_rises == assertions(pattern);
+        report("burst_while_not_ready", ok,
+            $sformatf("3 ones with READY low and 1 across its rise, %s, WAKE %0d at the opening, %0d later assertions",
+                summary, wake_at_opening, wake_rises), "pass");
 
         $display("failures = %0d", failures);
         $finish;

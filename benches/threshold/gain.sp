@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 Venv env 0 {emf}
 Xrf rfp rfn env bench_rf_source
 Xlo lop lon bench_lo_source
-Xtop rfp rfn lop lon wake vdd 0 aldwake_top
+Xtop rfp rfn lop lon vdd wake ready vdd 0 aldwake_top
 Cwake wake 0 1p
 
 .control
