@@ -9,7 +9,7 @@ JOBS ?= 2
 RF_DBM := $(patsubst %dBm,%,$(RF))
 PATTERN_RUNS := build/signoff/aldwake.sim.pattern/spec/pattern
 
-.PHONY: layout-plot typ corners crossings vaux-sweep test unit signoff layout netlist extract model testmode help wake-quiet iip3-sweep temperature-sweep threshold-plot typ-doc enable-samples listen-plot
+.PHONY: layout-plot typ corners crossings vaux-sweep test unit signoff layout netlist extract model testmode help wake-quiet iip3-sweep temperature-sweep threshold-plot typ-doc enable-mismatch listen-plot
 
 help:
 	@echo "make typ RF=-40dBm   8-bit pattern on the whole chain at typical, with a plot"
@@ -26,7 +26,7 @@ help:
 	@echo "make test            unit tests, the layout, then the whole sign-off run"
 	@echo "make testmode        the test logic's bench, reset test and flow on sky130hd"
 	@echo "make wake-quiet      quiet wake over mismatch samples of the whole chain, into doc/wake_quiet.rst"
-	@echo "make enable-samples  the EN window over 30 mismatch samples of the whole chain, into doc/enable_samples.rst"
+	@echo "make enable-mismatch CORNER=tt  the EN window over 30 mismatch samples of the whole chain, into doc/enable_mismatch_tt.rst"
 	@echo "make listen-plot     average current against the EN period from a sign-off run, into doc/listen_current.png"
 
 # Run the pattern at typical
@@ -85,12 +85,10 @@ QUIET_SAMPLES ?= 10
 wake-quiet: netlist
 	python3 scripts/wake_quiet_samples.py $(JOBS) $(QUIET_SAMPLES)
 
-# Run the EN window over mismatch samples
-# About 8 CPU-minutes a sample. ENABLE_CORNERS narrows the corners.
+# Run the EN window over mismatch samples at one corner
 ENABLE_SAMPLES ?= 30
-ENABLE_CORNERS ?= tt,ss_cold,ff_hot
-enable-samples: netlist
-	python3 scripts/enable_samples.py $(JOBS) $(ENABLE_SAMPLES) $(ENABLE_CORNERS)
+enable-mismatch: netlist
+	python3 scripts/enable_mismatch.py $(JOBS) $(ENABLE_SAMPLES) $(CORNER)
 
 # Plot the average listening current of a sign-off run
 LISTEN_RUN ?= build/signoff/aldwake

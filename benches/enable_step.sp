@@ -99,7 +99,9 @@ if $failed = 0
     meas tran t_ready when v(ready)=$half rise=1 td=$ten
 
     * Read DET - DREF at READY and settled
-    if t_release > 0 and t_ready > t_release
+    * READY at or before the release is read too: its gap comes out negative
+    * and the READY-after-release row judges it.
+    if t_release > 0 and t_ready > 0
       let late = t_ready + 3u
       let at_ready = 1e3
       let settled = 1e3

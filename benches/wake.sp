@@ -3,17 +3,12 @@
 .include $ROOT/cells/aldwake_mixer.spice
 .include $ROOT/cells/aldwake_top.spice
 
-* Set -60 dBm residual carrier and -40 dBm burst
-.param quiet = {sqrt(200 * 1e-3 * pow(10, -60 / 10))}
-.param burst = {sqrt(200 * 1e-3 * pow(10, -40 / 10))}
-Vdd vdd 0 {vdd}
-Xtop rfp rfn lop lon vdd wake ready vdd 0 aldwake_top
-Cwake wake 0 1p
-Xlo lop lon bench_lo_source
-Xrf rfp rfn env bench_rf_source
+* Chain, carrier and burst levels and the step time, shared with the model's
+* latency bench
+.include $ROOT/benches/include/wake_step.spice
 
-* Step at 0.6 us, then bits 0 1 0 1 at 1 Mbit/s
-Venv env 0 PWL(0 {quiet} 0.6u {quiet} 0.602u {burst} 1.6u {burst} 1.602u {quiet}
+* Step at step_at (0.6 us), then bits 0 1 0 1 at 1 Mbit/s
+Venv env 0 PWL(0 {quiet} {step_at} {quiet} {step_at + step_edge} {burst} 1.6u {burst} 1.602u {quiet}
 + 2.6u {quiet} 2.602u {burst} 3.6u {burst} 3.602u {quiet} 4.6u {quiet} 4.602u {burst} 5.6u {burst})
 
 .option interp
@@ -30,17 +25,10 @@ let half = v(vdd)[0] / 2
 let supply = v(vdd)[0]
 
 * Take the quiet peak and the latency
-meas tran quiet_peak MAX v(wake) from=0 to=0.6u
+meas tran quiet_peak MAX v(wake) from=0 to=$&step_at_s
 let quiet_pct = 100 * quiet_peak / supply
 echo "quiet_peak_pct = $&quiet_pct"
-let rise_time = 0
-meas tran rise_time WHEN v(wake)=$&half RISE=1 TD=0.6u
-if rise_time gt 0.6u
-  let latency = (rise_time - 0.6u) * 1e6
-  echo "latency_us = $&latency"
-else
-  echo "wake: no rising edge of WAKE after the step"
-end
+.include $ROOT/benches/include/wake_latency.ctl
 
 * Decide each bit 0.8 us into it
 meas tran bit_1 FIND v(wake) AT=1.4u

@@ -35,7 +35,10 @@ def trip_amplitude(points, trip_mv):
     """IF input amplitude at which DET - DREF first reaches the trip level.
 
     points are (amplitude, DET - DREF) pairs in any order. The crossing is
-    interpolated on log amplitude, where the detector law is close to straight.
+    interpolated on log-log scales, where the detector's power law (square
+    law at small signal) is a straight line, so that a pure power law gives
+    its exact crossing. Both outputs of the segment that holds the crossing
+    must be positive for their logarithms.
     """
     signal = sorted((amp, det) for amp, det in points if amp > 0)
     if len(signal) < 2:
@@ -45,7 +48,11 @@ def trip_amplitude(points, trip_mv):
             f"trip level {trip_mv:.3f} mV is at or below the smallest measured output {signal[0][1]:.3f} mV")
     for (amp_low, det_low), (amp_high, det_high) in zip(signal, signal[1:]):
         if det_low < trip_mv <= det_high:
-            share = (trip_mv - det_low) / (det_high - det_low)
+            if det_low <= 0:
+                raise ThresholdError(
+                    f"the transfer point below the trip level has DET - DREF {det_low:.3f} mV, "
+                    "not positive, so it can't be interpolated on a log scale")
+            share = (math.log(trip_mv) - math.log(det_low)) / (math.log(det_high) - math.log(det_low))
             return math.exp(math.log(amp_low) + share * (math.log(amp_high) - math.log(amp_low)))
     raise ThresholdError(
         f"trip level {trip_mv:.3f} mV is above the largest measured output {signal[-1][1]:.3f} mV")

@@ -31,6 +31,23 @@ def test_known_threshold():
     assert result["quiet_margin_mv"] == pytest.approx(19.5)
 
 
+def test_power_law_crossing_is_exact():
+    # points 10 and 20 mV apart bracket the trip; a square law 0.05 * a^2 reaches
+    # 12 mV at sqrt(240) = 15.4919 mV, and a cube law 0.01 * a^3 reaches 40 mV at
+    # 4000^(1/3) = 15.8740 mV, whatever the spacing of the points
+    square = [(amp, square_law(amp)) for amp in (5, 10, 20, 40)]
+    assert threshold.trip_amplitude(square, 12.0) == pytest.approx(math.sqrt(240), rel=1e-12)
+    cube = [(amp, 0.01 * amp ** 3) for amp in (5, 10, 20, 40)]
+    assert threshold.trip_amplitude(cube, 40.0) == pytest.approx(4000 ** (1 / 3), rel=1e-12)
+
+
+def test_crossing_over_a_non_positive_point_fails():
+    # a segment whose lower end is at or below zero has no logarithm
+    points = [(5, -1.0), (10, 8.0), (20, 30.0)]
+    with pytest.raises(threshold.ThresholdError):
+        threshold.trip_amplitude(points, 4.0)
+
+
 def test_gain_factor_of_two_moves_six_db():
     points = [(amp, square_law(amp)) for amp in (5, 10, 15, 20, 25, 40)]
     base = threshold.compose(100.0, points, 20.0, 0.0)["input_dbm"]
