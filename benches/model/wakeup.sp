@@ -1,24 +1,29 @@
 * aldwake model fit wake-up time
-.include $ROOT/benches/include/sources.spice
-.include $ROOT/cells/aldwake_mixer.spice
-.include $ROOT/cells/aldwake_top.spice
+* The bias cell alone: READY comes from its latch, headroom sense and delay,
+* and none of them sees the rest of the chain.
+.include $ROOT/cells/aldwake_bias.spice
 
-* Drop EN for 2 us, then raise it with the sources at rest
+* Drop EN for 2 us, then raise it
 Vdd vdd 0 {vdd}
 Ven en 0 PWL(0 {vdd} 1u {vdd} 1.002u 0 3u 0 3.002u {vdd})
-Venv env 0 0
-Xrf rfp rfn env bench_rf_source
-Rlop lop 0 50
-Rlon lon 0 50
-Xtop rfp rfn lop lon en wake ready vdd 0 aldwake_top
-Cwake wake 0 1p
-Cready ready 0 1p
+Xbias vdd 0 en vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
+Cready ready 0 20f
+
+* Load VGM with the 10 pF of the RF input's terminations
+Cvgm vgm 0 10p
+
+* Sink each bias current from VDD through a diode-like load
+Vibcm vdd ibcm 0
+Vibif vdd ibif 0
+Vibdet vdd ibdet 0
+Vibcmp vdd ibcmp 0
+Vibth vdd ibth 0
 
 .control
 set num_threads=1
-save vdd ready @m.xtop.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save vdd ready @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 op
-let iref = 1e6 * @m.xtop.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+let iref = 1e6 * @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
 echo "iref_ua = $&iref"
 tran 5n 10u 0 5n
 let half = v(vdd)[0] / 2
