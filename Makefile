@@ -92,8 +92,9 @@ enable-mismatch: netlist
 
 # Plot the average listening current of a sign-off run
 LISTEN_RUN ?= build/signoff/aldwake
+LISTEN_NAME ?=
 listen-plot: $(PYTHON)
-	$(PYTHON) scripts/listen_current.py $(LISTEN_RUN) doc/listen_current.png
+	$(PYTHON) scripts/listen_current.py $(LISTEN_RUN) doc/listen_current.png $(LISTEN_NAME)
 
 # Make the Python environment
 $(PYTHON):

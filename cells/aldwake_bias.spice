@@ -89,6 +89,8 @@ XRDN RUN_D OFF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 p
 XRDP RUN_D OFF VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Turn every current off while RUN is low
+* What is left is leakage of off devices; the aldwake datasheet lists each
+* path with its current under Duty-cycled listening, Off-current budget.
 * VGM and VAUX are left on their capacitors, because with VLOB at VSS the
 * quad and both replicas' quad copies are off and nothing discharges them.
 XONG NG OFF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beta multiplier and every sink

@@ -18,16 +18,20 @@ loads held at VOCM by a common-mode loop set the mixer's output, and the
 sense resistors set its differential gain. An IF amplifier of three
 AC-coupled stages, a full-wave envelope detector and a continuous-time
 comparator with hysteresis turn the envelope into WAKE. A beta-multiplier
-bias with start-up feeds every block, and holds WAKE low through BGOOD until
-the bias and the comparator are up. Test logic counts wake decisions over a
-fixed window and shifts the count out serially.
+bias with start-up feeds every block, and holds WAKE low through READY until
+the bias and the comparator are up. EN turns the chain off between listening
+windows: a PMIC can raise it for a few microseconds every millisecond and
+read WAKE once READY is high. Test logic counts wake decisions over a fixed
+window and shifts the count out serially.
 
 ::
 
    RFP/RFN --> rfin --> mixer_core --> IFP/IFN --> ifamp --> AP/AN --> envdet --> DET, DREF --> comparator --> WAKE
    LOP/LON --> loin --'  (gm + aux, quad,          3 AC-coupled      full-wave,        I_TH*R_TH threshold,      |
-                          PMOS load + CMFB)         stages            RC to DET         hysteresis, BGOOD gate    v
-   bias: beta multiplier with start-up, replicas --> VGM, VAUX, VLOB, VOCM, VIFCM, VDCM, BGOOD     testmode --> TDO, TDO_VALID
+                          PMOS load + CMFB)         stages, links     RC to DET,        hysteresis, READY gate    v
+                                                    held by HOLD_N    links held                          testmode --> TDO, TDO_VALID
+   EN --> bias: beta multiplier with start-up, replicas, BGOOD latch, wake-up delay
+          --> VGM, VAUX, VLOB, VOCM, VIFCM, VDCM, HOLD_N, OFF, bias currents, READY --> READY
 
 The mixer core (transconductor, auxiliary pair, quad and load) is drawn in
 common-centroid rows from the PDK's device generators. Every other analog
@@ -43,7 +47,11 @@ RFP, RFN    input      RF input, 100 ohm differential termination on chip, DC at
                        (about 0.8 V), so the source must be DC-blocked
 LOP, LON    input      905 MHz LO, AC-coupled on chip through 1 pF to the quad gates
 WAKE        output     CMOS, high while the burst envelope is above threshold, low
-                       while the bias is not up, drives 1 pF
+                       while READY is low, drives 1 pF
+EN          input      CMOS, VDD domain: high runs the chain, low turns every current
+                       off; tie it high for the always-on mode
+READY       output     CMOS, high once the bias, the headroom check and the wake-up
+                       delay agree after EN's rise; WAKE is valid while it is high
 VDD, VSS    supply     1.62 to 1.98 V
 TCLK        input      test logic clock, 10 MHz
 TRST_N      input      test logic reset, asynchronous, active low
@@ -268,6 +276,212 @@ The noise figure is an estimate from .noise with the quad held in each
 static state, because ngspice has no periodic noise analysis. The stretch
 row is missed at every corner.
 
+Duty-cycled listening
+---------------------
+
+Raise EN to listen and lower it to turn the chain off. While EN is low the
+beta multiplier with its start-up path, the falling-current branch, every
+replica and every mirrored sink are off, the dividers are cut, and the bias
+voltages on large capacitors (VGM with its 10 pF, VAUX) rest on them. At EN's
+rise the bias restarts from zero current, the IF amplifier's and detector's
+links are held at their bias by pfet switches against stiff references
+switched on only for the hold, and an on-chip delay runs: a current mixed
+from I_REF and the falling current, as the main pair's is, charges a MIM
+capacitor. Once BGOOD, the comparator's headroom check and the delay agree,
+the links are released, and READY rises at least 0.3 us later. WAKE is held
+low while READY is low, so read WAKE only while READY is high. EN low takes
+WAKE and READY low at once.
+
+BGOOD is a power-on flag. The bias runs while EN is high or BGOOD is low, so
+BGOOD rises after the supply ramp whatever EN does, and is then latched;
+EN never clears it. A PMIC may hold EN low through the supply ramp and open
+its first window at any time after BGOOD has risen (about 10 us of running
+bias after the ramp). The LO and RF may start at EN's rise: the hold keeps
+the LO-start step out of the detector.
+
+The figures are from run ``@@run@@``, the nominal chain with the core
+extracted, unless the row says otherwise. EN rises after BGOOD under a -60
+dBm carrier with the LO starting at EN, a -40 dBm burst starts at READY,
+and EN falls during the burst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 12 10 10 10
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Wake-up time T_WU, EN's rise to READY
+     - EN after BGOOD, 0.5 us off before
+     - at most 5 us
+     - @@enable.wakeup_us.tt|.2f@@ us
+     - @@enable.wakeup_us.ss_cold|.2f@@ us
+     - @@enable.wakeup_us.ff_hot|.2f@@ us
+   * - Same, after 1 ms with EN low
+     - off-current testbench
+     - at most 5 us
+     - @@off_current.long_wakeup_us.tt|.2f@@ us
+     - @@off_current.long_wakeup_us.ss_cold|.2f@@ us
+     - @@off_current.long_wakeup_us.ff_hot|.2f@@ us
+   * - First READY after the supply ramp with EN low
+     - 10 and 500 us ramps, EN rising 40 us after the ramp, 30 mismatch
+       samples, largest
+     - at most 5 us
+     - @@startup_enable_low.first_wakeup_us.tt.max|.2f@@ us
+     - @@startup_enable_low.first_wakeup_us.ss_cold.max|.2f@@ us
+     - @@startup_enable_low.first_wakeup_us.ff_hot.max|.2f@@ us
+   * - Links released to READY
+     - whole chain
+     - at least 0.3 us
+     - @@enable.release_to_ready_us.tt|.2f@@ us
+     - @@enable.release_to_ready_us.ss_cold|.2f@@ us
+     - @@enable.release_to_ready_us.ff_hot|.2f@@ us
+   * - Bias at READY against its settled value
+     - worst of VGM, VAUX, VLOB, VOCM, VIFCM, VDCM and I_REF
+     - at most 1%
+     - @@enable.bias_error_pct.tt|.2f@@%
+     - @@enable.bias_error_pct.ss_cold|.2f@@%
+     - @@enable.bias_error_pct.ff_hot|.2f@@%
+   * - DET - DREF at READY over the trip
+     - -60 dBm carrier
+     - at most 0.3
+     - @@enable.det_ready_to_trip.tt|.3f@@
+     - @@enable.det_ready_to_trip.ss_cold|.3f@@
+     - @@enable.det_ready_to_trip.ff_hot|.3f@@
+   * - WAKE from EN's rise to READY
+     - peak
+     - at most 10% of VDD
+     - @@enable.enable_peak_pct.tt|.2g@@%
+     - @@enable.enable_peak_pct.ss_cold|.2g@@%
+     - @@enable.enable_peak_pct.ff_hot|.2g@@%
+   * - READY to WAKE
+     - -40 dBm burst starting at READY
+     - at most 0.5 us
+     - @@enable.after_ready_us.tt|.3f@@ us
+     - @@enable.after_ready_us.ss_cold|.3f@@ us
+     - @@enable.after_ready_us.ff_hot|.3f@@ us
+   * - EN's fall to WAKE low
+     - during the burst, WAKE through VDD/2
+     - at most 100 ns
+     - @@enable.release_ns.tt|.1f@@ ns
+     - @@enable.release_ns.ss_cold|.1f@@ ns
+     - @@enable.release_ns.ff_hot|.1f@@ ns
+   * - WAKE after EN's fall
+     - peak from 10 ns after its fall to 1 us after EN fell
+     - at most 10% of VDD
+     - @@enable.after_fall_pct.tt|.2g@@%
+     - @@enable.after_fall_pct.ss_cold|.2g@@%
+     - @@enable.after_fall_pct.ff_hot|.2g@@%
+   * - I_REF 1 us after EN's fall
+     - mean from 0.9 to 1 us
+     - at most 100 nA
+     - @@enable.iref_after_fall_na.tt|.2g@@ nA
+     - @@enable.iref_after_fall_na.ss_cold|.2g@@ nA
+     - @@enable.iref_after_fall_na.ff_hot|.2g@@ nA
+   * - Supply current 1 us after EN's fall
+     - mean from 0.9 to 1 us
+     -
+     - @@enable.idd_after_fall_ua.tt|.3g@@ uA
+     - @@enable.idd_after_fall_ua.ss_cold|.3g@@ uA
+     - @@enable.idd_after_fall_ua.ff_hot|.3g@@ uA
+   * - Off current
+     - EN low, the last 100 us of 1 ms, from a transient
+     - at most 1 uA at tt, 5 uA at ff_hot
+     - @@off_current.off_ua.tt|.3g@@ uA
+     - @@off_current.off_ua.ss_cold|.3g@@ uA
+     - @@off_current.off_ua.ff_hot|.3g@@ uA
+   * - Charge of one window
+     - EN's rise to READY + 2 us (@@enable.window_us.tt|.2f@@, @@enable.window_us.ss_cold|.2f@@ and @@enable.window_us.ff_hot|.2f@@ us), and the
+       first 1 us after EN's fall
+     -
+     - @@window_pc.tt|.0f@@ pC
+     - @@window_pc.ss_cold|.0f@@ pC
+     - @@window_pc.ff_hot|.0f@@ pC
+   * - Average current, 1 ms period
+     - one window a period, the off current over the rest
+     - at most 20 uA at tt
+     - @@enable.listen_ua.tt|.1f@@ uA
+     - @@enable.listen_ua.ss_cold|.1f@@ uA
+     - @@enable.listen_ua.ff_hot|.1f@@ uA
+   * - DET - DREF at READY over the trip, block testbench
+     - IF amplifier, detector and comparator, a 100 mV step and a 10 MHz
+       tone at the level of a -56 dBm carrier at EN's rise, four phases of
+       the release, 30 mismatch samples, worst
+     - at most 0.2
+     - @@enable_step.dref_error_to_trip.tt.max|.3f@@
+     - @@enable_step.dref_error_to_trip.ss_cold.max|.3f@@
+     - @@enable_step.dref_error_to_trip.ff_hot.max|.3f@@
+   * - Links released to READY, block testbench
+     - the same samples, least
+     - at least 0.3 us
+     - @@enable_step.ready_after_release_us.tt.min|.3f@@ us
+     - @@enable_step.ready_after_release_us.ss_cold.min|.3f@@ us
+     - @@enable_step.ready_after_release_us.ff_hot.min|.3f@@ us
+
+The average current is an upper bound: the window is counted to READY plus
+2 us, as a PMIC that reads WAKE for 2 us would leave it, and the rest of the
+period at the off current. Over 30 fixed-seed mismatch samples of the whole
+chain (``make enable-mismatch``, recorded in ``doc/enable_mismatch_tt.rst``
+and ``doc/enable_mismatch_ss_cold.rst``), @@em_tt_summary@@ at tt and
+@@em_ss_summary@@ at ss_cold.
+
+.. image:: listen_current.png
+
+The average current against the EN period, from 100 us to 100 ms, with one
+window a period, computed by ``scripts/listen_current.py`` (``make
+listen-plot``) from the window, tail and off charges of run ``@@run@@``.
+
+Off-current budget
+~~~~~~~~~~~~~~~~~~
+
+Every path left on while EN is low is leakage of an off device. The table
+splits the off current by path, from scratch operating points of the whole
+chain with EN low, each block on its own supply source, at tt and at ff_hot
+(the cells of commit @@cells_commit@@, not kept). An operating point finds
+the held nodes where leakage alone would leave them, so its total differs a
+little from the off-current testbench's transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Path
+     - tt
+     - ff_hot
+   * - top switches of the VOCM, VIFCM and VDCM dividers (XSO, XSI, XSD), off pfets into the divider strings
+     - 1.36 nA
+     - 720 nA
+   * - inverters of BSET, DONE, RUN_D and CLEAR in the bias cell
+     - 1.28 nA
+     - 464 nA
+   * - hold inverters of the IF amplifier and the detector (XHI)
+     - 0.85 nA
+     - 395 nA
+   * - EN gate of RUN (XRN)
+     - 0.64 nA
+     - 232 nA
+   * - BGOOD latch (XLB)
+     - 0.43 nA
+     - 196 nA
+   * - VLOB pull-down against the quad-bias mirror (XOLB, XPQF)
+     - 0.15 nA
+     - 93 nA
+   * - start-up pull-up XMS1, cut by XSS1, into XSS2
+     - 0.09 nA
+     - 30 nA
+   * - the rest (mixer core, comparator, detector, other bias devices)
+     - 0.44 nA
+     - 130 nA
+   * - total, operating point
+     - 5.2 nA
+     - 2259 nA
+   * - off-current testbench, transient (run ``@@run@@``)
+     - @@off_current.off_ua.tt|nA@@
+     - @@off_current.off_ua.ff_hot|nA@@
+
 Typical characteristics
 -----------------------
 
@@ -349,8 +563,12 @@ WAKE passes a two-flop synchroniser in the TCLK domain, and an assertion is a
 rising edge of the synchronised WAKE. The counter has 8 bits and saturates at
 255. A WAKE that is already high when the window opens is not counted until
 it has fallen and risen again. The window opens at the first TCLK rise at
-which TESTEN is seen high, and TESTEN must have been seen low at an earlier
-rise. After the 8 bits the logic waits, with TDO and TDO_VALID low, until
+which TESTEN and the synchronised READY are both seen high, and TESTEN must
+have been seen low at an earlier rise. READY passes its own two-flop
+synchroniser. READY falling during the window clears it as TESTEN does, but
+without a frame, and the window opens again from zero once READY is back
+high with TESTEN still high; a shift that has started completes, because
+its count is whole. After the 8 bits the logic waits, with TDO and TDO_VALID low, until
 TESTEN falls and rises again. TESTEN low clears the window or the shift at
 the next TCLK rise, and TRST_N low clears everything at once. The release of
 TRST_N passes its own two-flop synchroniser.
@@ -366,7 +584,10 @@ parameter                                    value
 ===========================================  ========================================================
 TCLK period                                  100 ns (10 MHz)
 window                                       1024 TCLK cycles (102.4 us)
-TESTEN rise to the window's opening          the first TCLK rise at which TESTEN is seen high
+TESTEN rise to the window's opening          the first TCLK rise at which TESTEN and the
+                                             synchronised READY are seen high
+READY low                                    clears the window at the next rise after two
+                                             synchroniser stages; the window reopens with READY
 WAKE to the count                            two TCLK cycles, through the synchroniser
 window's end to the first TDO bit            0 cycles, TDO_VALID and the MSB change at the rise that
                                              closes the window, 1024 rises after the opening
@@ -388,15 +609,19 @@ one ``report_checks`` run by hand on that block, not from CI. The
 self-checking testbench (``benches/testmode/testmode_tb.sv``) drives the
 logic with the model as the chain and checks the exact count for a clean
 pattern and one with dropped bits, a WAKE high at the opening, TESTEN
-falling mid-window and mid-shift, TRST_N mid-window and saturation at 255.
+falling mid-window and mid-shift, TRST_N mid-window, saturation at 255,
+READY low when TESTEN rises, READY falling mid-window and mid-shift, and a
+burst while READY is low.
 
 Using the model
 ---------------
 
 ``model/aldwake_model.sv`` is a SystemVerilog real-number model of the whole
 chain for Icarus (``iverilog -g2012``). Its inputs are a step clock (1 ns by
-default), the RF envelope (``burst``) and the available power per tone
-(``power_dbm``), and its output is WAKE. It also brings out the source EMF
+default), the RF envelope (``burst``), the available power per tone
+(``power_dbm``) and EN (``enable``), and its outputs are WAKE and READY
+(``ready``). READY rises WAKEUP_NS after EN and falls with it, and WAKE is
+held low while READY is low. It also brings out the source EMF
 amplitude, the mixer output and IF amplifier output amplitudes and DET -
 DREF as reals. Each line reads as its equation: the conversion gain
 (2/pi)*G_m*R_L with the quad's switching factor, the third-order term from
@@ -437,6 +662,8 @@ TRIP_V, HYSTERESIS_V    rising trip and hysteresis of DET - DREF                
                                                                                      4.78 mV
 COMPARATOR_DELAY_NS     WAKE delay behind the model's own detector crossing on a     45.4 ns      ``model/detector.sp``
                         -40 dBm step of the detector and comparator
+WAKEUP_NS               EN's rise to READY on the bias cell alone, after 2 us with   @@model.WAKEUP_NS|.0f@@ ns      ``model/wakeup.sp``
+                        EN low
 ======================  ===========================================================  ===========  ==============================
 
 The same bench compares the model with transistor simulations at the same
@@ -449,6 +676,7 @@ conversion gain        10.31 dB     10.30 dB     +0.02 dB     ``conv_gain.sp``
 IIP3 at -20 dBm        12.63 dBm    16.28 dBm    -3.66 dB     ``iip3.sp``
 wake threshold         -50.51 dBm   -50.71 dBm   +0.20 dB     threshold composition, nominal sample
 wake latency           0.0695 us    0.0708 us    -0.0013 us   ``model/latency.sp`` (the wake stimulus, 0.9 us)
+wake-up time T_WU      @@model.wakeup_us|.2f@@ us      @@enable.wakeup_us.tt|.2f@@ us      @@model.wakeup_diff|+.2f@@ us     ``enable.sp`` (whole chain, LO starting at EN)
 =====================  ===========  ===========  ===========  ==============================================
 
 The model's IIP3 is that of the transconductor alone, fitted from a DC sweep

@@ -290,3 +290,214 @@ the second review's case 2 (SR2), and FR2 its case 3 (SR3).
        auxiliary pair's 6 dB, so it was dropped. The method is fixed, and the
        stretch row is unmet.
      - ``noise_figure_dsb`` at every corner (stretch, printed).
+
+Review of the drawn core
+------------------------
+
+The landed drawn core was read as netlists and layout script and simulated,
+one corner a run. DC1, DC2 and DC4 are planned for the later work of the
+architecture's sections after the specification (more drawn blocks, and
+selectivity, layout and trim); DC3 is fixed by the duty-cycled mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DC1
+     - The auxiliary pair's improvement is met by 0.05 dB on the extracted
+       core (6.05 dB at tt), and its 15 mismatch samples give 4.55 to 8.10
+       dB, because about 21 fF of wiring on each quad source node lets the
+       quad add third-order current.
+     - serious
+     - Planned for later work: the main and quad devices drawn as one
+       diffusion stack (with AS7's short strap). Not built yet. The
+       duty-cycled mode leaves the VGM and VAUX paths as they were: no
+       switch is in either, and both voltages rest on their capacitors while
+       EN is low, because with VLOB at VSS nothing discharges them.
+     - ``iip3_aux_improvement`` on the extracted core at tt, @@aux_tt@@ in
+       run ``@@run@@``, still met; ``iip3_aux_mismatch`` stays out of reach
+       and listed in ``signoff/pending``.
+   * - DC2
+     - The degeneration string is mirrored, not interleaved, so a linear
+       gradient reaches G_m and the tap ratio of the two sides with
+       opposite signs.
+     - moderate
+     - Planned for later work: the P and N units of the string interleaved
+       in the next drawing of the core. Not built yet.
+     - Not run yet.
+   * - DC3
+     - With the chain settled and the LO started under a -60 dBm carrier,
+       most mismatch samples at tt and ss_cold raised WAKE, for up to 1.5 us.
+     - serious
+     - The duty-cycled mode's hold: while READY is low each IF and detector
+       link is held at its bias by a pfet switch against a stiff reference,
+       and WAKE is released 0.3 us or more after the links. Fixed.
+     - ``make enable-mismatch`` at tt and ss_cold, 30 samples of the whole
+       chain each with the LO starting at EN under a -60 dBm carrier:
+       @@em_tt_summary@@ at tt and @@em_ss_summary@@ at ss_cold
+       (``doc/enable_mismatch_tt.rst``, ``doc/enable_mismatch_ss_cold.rst``).
+       In CI, ``wake_low_at_enable`` (nominal, every corner, WAKE peak at
+       most @@enable_peak_max@@ % of VDD) and ``enable_step_mismatch``.
+   * - DC4
+     - A single -40 dBm carrier at 935 or 965 MHz raises WAKE at tt.
+     - serious
+     - Planned for later work: the IF band-pass of the selectivity section.
+       Not built yet.
+     - Not run yet.
+
+Review of the duty-cycled listening plan
+----------------------------------------
+
+The plan of the duty-cycled mode was worked through by reading and
+calculation before it was built. Every case but PR5 is fixed in the built
+mode; PR5 belongs to the IF band-pass, which is later work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - PR1
+     - BGOOD reran its 10 us delay at every EN rise, so a burst at READY
+       was not seen for 5 to 23 us.
+     - serious
+     - BGOOD is latched at its first rise and cleared only through the
+       supply's headroom check; READY is BGOOD, the headroom check and the
+       wake-up delay together. Fixed.
+     - ``wakeup_time`` (@@wakeup_all@@ at tt, ss_cold and ff_hot) and
+       ``wake_after_ready`` (@@after_ready_all@@) on the enable testbench,
+       and ``startup_with_enable_low``, with EN rising only after BGOOD.
+   * - PR2
+     - The average-current goal failed by arithmetic: 2.07 mA for 5 us every
+       500 us is already 20.7 uA.
+     - serious
+     - The budget is the charge of one EN window over a 1 ms period plus
+       the off current over the rest. Fixed.
+     - ``listen_current``: @@listen_tt@@ at tt, an upper bound (the window
+       counts EN's rise to READY plus 2 us and 1 us after EN falls).
+   * - PR3
+     - Thirty whole-chain samples of the EN rise at three corners would
+       cost 200 to 370 CPU-minutes in CI.
+     - serious
+     - The nominal enable testbench runs in CI at each corner, mismatch
+       runs on a block testbench of IF amplifier, detector and comparator
+       driven by twice the largest LO-start step, and the whole-chain
+       samples are the recorded ``make enable-mismatch``. Fixed.
+     - ``enable_step_mismatch`` (30 samples, every corner, worst
+       @@estep_worst@@ of the trip against 0.2), and the recorded runs of
+       DC3.
+   * - PR4
+     - The start-up pull-up XMS1 alone drew about 1 uA, the whole
+       off-current budget.
+     - moderate
+     - XMS1 is cut at its source while the bias is off, and every path
+       left on is listed in the datasheet's off-current budget. Fixed.
+     - ``off_current`` (@@off_tt@@ at tt, @@off_ss@@ at ss_cold) and
+       ``off_current_hot`` (@@off_ff@@ at ff_hot), from a 1 ms transient
+       with EN low.
+   * - PR5
+     - A band-pass low edge in the first IF link would cost about 1 dB of
+       conversion gain at ff_hot, where the margin is 0.67 dB.
+     - moderate
+     - Planned for later work with the band-pass: both edges after the
+       first stage. Not built yet.
+     - Not run yet; ``conversion_gain`` at ff_hot stays the guard
+       (@@gain_ff@@ in run ``@@run@@``).
+   * - PR6
+     - VIFCM's divider can't hold six links quickly: about 1.35 us of time
+       constant, still 40 mV off at 3 us.
+     - moderate
+     - A stiff divider in each of the IF amplifier and the detector, switched
+       on only while the links are held; T_WU sized from the enable
+       testbench. Fixed.
+     - ``enable_step_mismatch`` at READY, and ``bias_settled_at_ready``
+       (every bias within @@bias_err_max@@ % of its settled value at READY,
+       worst corner).
+
+Second review of the plan after the specification
+-------------------------------------------------
+
+Read against the landed cells and the start-up logs of a full run, and
+worked by arithmetic. AS1, AS2, AS4 and AS6 are fixed in the duty-cycled
+mode; AS3, AS5 and AS7 belong to later work (selectivity, the trim and the
+second drawing of the core) and say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - AS1
+     - BGOOD never rose if EN stayed low through the supply ramp, and a
+       latch with no defined power-up state could come up set on a slow
+       ramp.
+     - serious
+     - The bias runs while EN is high or BGOOD is low; the latch comes up
+       cleared and is held clear while the headroom check is low; READY is
+       gated by that check. Fixed.
+     - ``startup_with_enable_low``, ``wake_low_with_enable_low`` and
+       ``bgood_with_enable_low``: 30 samples at every corner, at the 10 us
+       and 500 us ramps with EN low, first wake-up at most @@first_wu_max@@
+       after the first EN window. ``slow_ramp_wake`` and
+       ``bgood_supply_level`` keep the 500 us ramp with EN tied high.
+   * - AS2
+     - A delay made from I_REF alone would give about 6.7 us at ss_cold
+       against 5 us.
+     - serious
+     - The delay current mixes I_REF and the falling current as the main
+       pair's current does, into a 4 pF MIM capacitor, set at ss_cold with
+       margin. Fixed.
+     - ``wakeup_time`` at every corner (@@wakeup_all@@), and
+       ``bias_settled_at_ready`` at ff_hot, where T_WU is shortest
+       (@@bias_err_ff@@ %).
+   * - AS3
+     - A second-order high side would let a 935 MHz blocker wake the chain
+       at ff_hot.
+     - serious
+     - Planned for later work: a fourth-order high side in the IF
+       band-pass. Not built yet.
+     - Not run yet.
+   * - AS4
+     - A held link released under a signal keeps the instantaneous IF
+       voltage, so DET - DREF could pass the trip for 50 to 180 ns after
+       the release.
+     - moderate
+     - READY, and with it WAKE, comes at least 0.3 us after the links are
+       released, through an RC delay in the bias cell. Fixed.
+     - ``enable_step_mismatch``, ``wake_low_enable_step_mismatch`` and
+       ``ready_after_release_mismatch`` (a 10 MHz tone at the level of a
+       -56 dBm carrier at four phases of the release, 30 samples, every
+       corner; least gap @@estep_gap_min@@), ``ready_after_release`` on
+       the whole chain, and the planted fault ``ready_with_release``.
+   * - AS5
+     - The trim can't be loaded, and its power-up code decides a binding
+       row.
+     - moderate
+     - Planned for later work with the trim. Not built yet.
+     - Not run yet.
+   * - AS6
+     - The new testbenches could push CI past its time.
+     - moderate
+     - A budget for each new testbench: the enable testbench at most 15
+       CPU-minutes a corner, the block mismatch testbench at most 20 for its
+       30 samples. Fixed.
+     - Run ``@@run@@``: @@cpu_summary@@; the whole of ``.ci/run`` took
+       @@ci_time@@ on 8 cores.
+   * - AS7
+     - Shared diffusion can't leave DP with no wire; a short strap remains.
+     - moderate
+     - Planned for later work with DC1. Not built yet.
+     - Not run yet.

@@ -444,6 +444,53 @@ Auxiliary improvement lost in the drawn core
    over the limit, and its 15 mismatch samples give 4.55 to 8.10 dB
    (me/aux_final, not kept).
 
+Duty-cycled listening
+---------------------
+
+No operating point with the latch at ss_cold
+   BGOOD's latch is the one stored state in the chain. With no guess,
+   Newton found no operating point on several testbenches at ss_cold, and
+   the transient that ngspice starts instead could leave BGOOD low, so the
+   bias never ran. The bias cell sets BGOOD high as a node guess and both
+   configurations raise ngspice's operating-point iteration limit to 500.
+   Not fully mended: on some ss_cold testbenches (bias loops, comparator,
+   off current) ngspice still falls back to its transient operating point,
+   which then finds BGOOD set; the rows are met there.
+
+Off current spent by logic leakage
+   A pfet_01v8_lvt of 1/0.35 with V_GS at zero leaks about 0.65 uA at
+   ff_hot, so a handful of lvt logic pfets alone would spend the 5 uA of
+   the off-current row. Every logic pfet is a pfet_01v8; the mirrors keep
+   their lvt devices, which EN turns off by their gates.
+
+Chain still drawing current after EN fell
+   A sink's output whose diode load had lost its current floated and turned
+   off only by subthreshold decay, and the IF tails mirror their diode 48
+   times, so 1.6 us after EN fell the chain still drew 6.6 uA at tt. Every
+   sink output is pulled to VDD while the bias is off.
+
+BGOOD cleared by a glitch of the headroom flag
+   On some ss_cold mismatch samples the headroom flag HS dipped for a few
+   nanoseconds when the hold ended, and cleared BGOOD through the latch's
+   clear input. A supply fault lasts far longer than 1 us, so HS reaches
+   the clear and READY through a 500 kohm and 2 pF filter.
+
+Start-up settling longer with the holds
+   Not a miss. With the link holds in place, the release of the links at
+   the end of the always-on start-up moves VIFCM and VDCM, and the
+   bias-startup figure at tt rose from 3.81 to 6.88 us, against a limit of
+   20 us (scratch runs of the bias-startup bench at tt, not kept).
+
+READY before the release read as a missing edge
+   The enable-step testbench judged a run only if READY rose after the
+   release. With READY planted on the release itself (the fault
+   ready_with_release), READY rose 0.9 ns before the release, and the
+   testbench reported that READY had not risen and printed no figure, so
+   the row would fail for a missing figure rather than by its value. The
+   testbench now reads any READY edge after EN, and the gap of -0.00086 us
+   fails the READY-after-release row (``signoff sim`` of the patched copy
+   at tt, not kept).
+
 Testbenches
 -----------
 
@@ -462,6 +509,14 @@ Whole-chain testbenches slower than needed
    and release times of 0.4259, 0.4875 and 0.3406 us at tt, ss_cold and
    ff_hot, against 0.4260, 0.4877 and 0.3404 us at 20 ps, in 5.5 instead of
    9.4 minutes a corner (/tmp/aldwake_runs/me/burst_step, not kept).
+
+Shared control lines loaded as a circuit
+   To share the latency measure between the wake testbench and the model's
+   latency testbench, the measure was first a command file read with
+   ngspice's ``source``. That loads the file as a new, empty circuit, and an
+   analysis run after it simulated nothing. The shared lines are read with
+   ``.include`` inside the ``.control`` section, which adds them as
+   commands, and the step time reaches them through ``.csparam``.
 
 Extracted core slower than its schematic
    Magic writes every finger of the drawn core as its own transistor, 106

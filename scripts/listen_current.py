@@ -8,7 +8,8 @@ from spice_deck import SimulationError, read_figures
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 OFF_SPAN_S = 1e-3
-PERIODS_S = [2e-4 * 1.25 ** step for step in range(33)]
+# EN periods from 100 us to 100 ms, ten a decade
+PERIODS_S = [1e-4 * 10 ** (step / 10) for step in range(31)]
 
 ListenError = SimulationError
 
@@ -40,10 +41,11 @@ def read_corner(run, corner):
 
 
 def main():
-    if len(sys.argv) != 3:
-        print("usage: listen_current.py SIGNOFF_RUN PLOT", file=sys.stderr)
+    if len(sys.argv) not in (3, 4):
+        print("usage: listen_current.py SIGNOFF_RUN PLOT [RUN_NAME]", file=sys.stderr)
         return 2
     run, plot = Path(sys.argv[1]), Path(sys.argv[2])
+    title = f", run {sys.argv[3]}" if len(sys.argv) == 4 else ""
     try:
         import matplotlib
         matplotlib.use("Agg")
@@ -61,6 +63,7 @@ def main():
                                            charges["off_charge_pc"], 1e-3)
             print(f"listen_current: {corner} average {at_1ms:.2f} uA at a 1 ms period", flush=True)
             axes.loglog([1e3 * period for period in PERIODS_S], currents, label=f"{corner} ({at_1ms:.1f} uA at 1 ms)")
+        axes.set_title(f"one EN window (to READY + 2 us) a period{title}", fontsize=8)
         axes.set_xlabel("EN period (ms)")
         axes.set_ylabel("average supply current (uA)")
         axes.grid(True, which="both", linewidth=0.3)

@@ -11,11 +11,19 @@ cancels the main pair's third-order transconductance. An AC-coupled IF
 amplifier, a full-wave envelope detector and a comparator with hysteresis turn
 the envelope into WAKE. It works from 1.62 to 1.98 V and from -40 to 105 C.
 
+EN turns the chain off between listening windows, so that a PMIC can listen
+for a few microseconds every millisecond. At EN's rise the bias restarts, the
+IF and detector links are held at their bias while the LO starts, and READY
+rises once the bias, the comparator's headroom and an on-chip wake-up delay
+agree; WAKE is valid while READY is high. Tie EN high for the always-on mode.
+
 ```
  RFP/RFN --> rfin --> mixer_core --> IFP/IFN --> ifamp --> AP/AN --> envdet --> DET, DREF --> comparator --> WAKE
- LOP/LON --> loin --'  (gm + aux, quad,          2 AC-coupled      full-wave,        I_TH*R_TH threshold,
-                        PMOS load + CMFB)         stages            RC to DET         hysteresis, BGOOD gate
- bias: beta multiplier with start-up, full-size replicas --> VGM, VAUX, VLOB, VOCM, VIFCM, VDCM, BGOOD, bias currents
+ LOP/LON --> loin --'  (gm + aux, quad,          3 AC-coupled      full-wave,        I_TH*R_TH threshold,
+                        PMOS load + CMFB)         stages, links     RC to DET,        hysteresis, READY gate
+                                                  held by HOLD_N    links held
+ EN --> bias: beta multiplier with start-up, full-size replicas, BGOOD latch, wake-up delay
+        --> VGM, VAUX, VLOB, VOCM, VIFCM, VDCM, bias currents, HOLD_N, OFF, READY --> READY
 ```
 
 ## Results
@@ -100,6 +108,14 @@ netlist). `make layout-plot` redraws `doc/aldwake_mixer_core_layout.png`.
 auxiliary gate bias (recorded in `doc/vaux_sweep.rst`), and `make wake-quiet`
 runs the quiet whole chain over mismatch samples (recorded in
 `doc/wake_quiet.rst`). `JOBS=N` sets the parallel runs of the last two.
+
+`make enable-mismatch CORNER=tt` runs the EN window (EN rising under a -60
+dBm carrier with the LO starting at EN, and a burst at READY) over 30
+fixed-seed mismatch samples of the whole chain at one corner, and records
+every sample in `doc/enable_mismatch_tt.rst`, misses included. `make
+listen-plot LISTEN_RUN=build/signoff/aldwake LISTEN_NAME=NAME` plots the
+average current against the EN period from a sign-off run's charges into
+`doc/listen_current.png`.
 
 `make model CORNER=tt` fits the real-number model (`model/aldwake_model.sv`)
 from block simulations at one corner, runs it in Icarus beside the
