@@ -14,8 +14,11 @@
 .param on_at = 0.6u
 .param fall_at = 7.1u
 Vdd vdd 0 {vdd}
-Ven en 0 PWL(0 {vdd} {off_at} {vdd} {off_at + 2n} 0 {on_at} 0 {on_at + 2n} {vdd} {fall_at} {vdd} {fall_at + 2n} 0)
+* Drive EN as a PMIC's CMOS output does: a 2 ns edge through 1 kohm
+Ven en_drive 0 PWL(0 {vdd} {off_at} {vdd} {off_at + 2n} 0 {on_at} 0 {on_at + 2n} {vdd} {fall_at} {vdd} {fall_at + 2n} 0)
+Ren en_drive en 1k
 Xtop rfp rfn lop lon en wake ready vdd 0 aldwake_top
+
 Cwake wake 0 1p
 Cready ready 0 1p
 

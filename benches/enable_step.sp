@@ -5,7 +5,9 @@
 * current is zero and both dividers sit at VSS, as after a long off time.
 .param ten = 0.2u
 Vdd vdd 0 {vdd}
-Ven en 0 PWL(0 0 {ten} 0 {ten + 2n} {vdd})
+* Drive EN as a PMIC's CMOS output does: a 2 ns edge through 1 kohm
+Ven en_drive 0 PWL(0 0 {ten} 0 {ten + 2n} {vdd})
+Ren en_drive en 1k
 
 * Drive the IF amplifier like the mixer output
 * 1.3 kohm a side at the output common mode, which the mixer's CMFB holds at

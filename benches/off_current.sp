@@ -10,12 +10,15 @@
 .param off_at = 1u
 .param on_at = 1001u
 Vdd vdd 0 {vdd}
-Ven en 0 PWL(0 {vdd} {off_at} {vdd} {off_at + 2n} 0 {on_at} 0 {on_at + 2n} {vdd})
+* Drive EN as a PMIC's CMOS output does: a 2 ns edge through 1 kohm
+Ven en_drive 0 PWL(0 {vdd} {off_at} {vdd} {off_at + 2n} 0 {on_at} 0 {on_at + 2n} {vdd})
+Ren en_drive en 1k
 Venv env 0 0
 Xrf rfp rfn env bench_rf_source
 Rlop lop 0 50
 Rlon lon 0 50
 Xtop rfp rfn lop lon en wake ready vdd 0 aldwake_top
+
 Cwake wake 0 1p
 Cready ready 0 1p
 

@@ -8,7 +8,9 @@
 .param ramp = {ramp_us * 1u}
 .param on_at = {ramp + 40u}
 Vdd vdd 0 PWL(0 0 {ramp} {vdd})
-Ven en 0 PWL(0 0 {on_at} 0 {on_at + 2n} {vdd})
+* Drive EN as a PMIC's CMOS output does: a 2 ns edge through 1 kohm
+Ven en_drive 0 PWL(0 0 {on_at} 0 {on_at + 2n} {vdd})
+Ren en_drive en 1k
 Vramp ramp_mark 0 {ramp_us}
 Rramp ramp_mark 0 1meg
 

@@ -1,11 +1,15 @@
 * aldwake bias generator
 .subckt aldwake_bias VDD VSS EN VGM VAUX VLOB VOCM VIFCM VDCM BGOOD READY HOLD_N OFF IB_CM IB_IF IB_DET IB_CMP IB_TH
 
-* Guess BGOOD set for the operating point
+* Guess the settled power-on state for the operating point
 * The latch is the one stored state in the chain. With no guess, Newton found
 * no operating point on several testbenches at ss_cold, and the transient
-* that ngspice starts instead can leave BGOOD low.
-.nodeset v(BGOOD)=1.62 v(BGOOD_N)=0
+* that ngspice starts instead can leave BGOOD low. With BGOOD alone guessed,
+* one ss_cold mismatch sample of the enable testbench still fell back to the
+* transient, which stopped with BGOOD's delay still charging, so READY never
+* rose. Guessing the delay and wake-up nodes as well lets gmin stepping
+* converge at once, at ngspice's default iteration limit.
+.nodeset v(BGOOD)=1.62 v(BGOOD_N)=0 v(DLY)=1.62 v(BGN)=0 v(BSET)=1.62 v(WD)=1.62 v(DONE)=1.62
 
 * Generate the reference current
 * Use pfet_01v8_lvt mirrors, because a pfet_01v8 needs about 1.36 V of V_SG

@@ -5,9 +5,12 @@
 
 * Drop EN for 2 us, then raise it
 Vdd vdd 0 {vdd}
-Ven en 0 PWL(0 {vdd} 1u {vdd} 1.002u 0 3u 0 3.002u {vdd})
+* Drive EN as a PMIC's CMOS output does: a 2 ns edge through 1 kohm
+Ven en_drive 0 PWL(0 {vdd} 1u {vdd} 1.002u 0 3u 0 3.002u {vdd})
+Ren en_drive en 1k
 Xbias vdd 0 en vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
 Cready ready 0 20f
+
 
 * Load VGM with the 10 pF of the RF input's terminations
 Cvgm vgm 0 10p
