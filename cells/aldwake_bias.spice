@@ -131,6 +131,13 @@ XWOP DONE WD_N VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 p
 * which cleared BGOOD through CLEAR. A supply fault lasts far longer than 1 us.
 XRHS HS HSF VSS sky130_fd_pr__res_high_po w=0.35 l=536 $ 500 kohm with 2 pF, 1 us
 XCHS HSF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+* Empty the filter while the bias is off, as XOHS empties HS. On one ff_hot
+* sample after the 500 us ramp with EN low, BGOOD fell 1.8 us into the first
+* EN window and the wake-up took 6.06 us; with this device the same deck
+* gives 2.34 us. Why BGOOD fell is not understood yet: the recorded HSF was
+* already low before EN rose, and CLEAR and BSET read low at the recorded
+* 100 ns steps.
+XOHF HSF OFF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restarts the filter at every RUN rise
 
 * Release the links once EN, BGOOD, the headroom and the delay agree
 XHIN HS_OK HSF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

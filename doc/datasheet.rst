@@ -299,7 +299,7 @@ its first window at any time after BGOOD has risen (about 10 us of running
 bias after the ramp). The LO and RF may start at EN's rise: the hold keeps
 the LO-start step out of the detector.
 
-The figures are from run ``@@run@@``, the nominal chain with the core
+The figures are from run ``ci-5b4c5e7``, the nominal chain with the core
 extracted, unless the row says otherwise. EN rises after BGOOD under a -60
 dBm carrier with the LO starting at EN, a -40 dBm burst starts at READY,
 and EN falls during the burst.
@@ -317,122 +317,128 @@ and EN falls during the burst.
    * - Wake-up time T_WU, EN's rise to READY
      - EN after BGOOD, 0.5 us off before
      - at most 5 us
-     - @@enable.wakeup_us.tt|.2f@@ us
-     - @@enable.wakeup_us.ss_cold|.2f@@ us
-     - @@enable.wakeup_us.ff_hot|.2f@@ us
+     - 2.92 us
+     - 3.81 us
+     - 2.31 us
    * - Same, after 1 ms with EN low
      - off-current testbench
      - at most 5 us
-     - @@off_current.long_wakeup_us.tt|.2f@@ us
-     - @@off_current.long_wakeup_us.ss_cold|.2f@@ us
-     - @@off_current.long_wakeup_us.ff_hot|.2f@@ us
+     - 2.92 us
+     - 3.80 us
+     - 2.32 us
    * - First READY after the supply ramp with EN low
      - 10 and 500 us ramps, EN rising 40 us after the ramp, 30 mismatch
        samples, largest
      - at most 5 us
-     - @@startup_enable_low.first_wakeup_us.tt.max|.2f@@ us
-     - @@startup_enable_low.first_wakeup_us.ss_cold.max|.2f@@ us
-     - @@startup_enable_low.first_wakeup_us.ff_hot.max|.2f@@ us
+     - 3.11 us
+     - 4.12 us
+     - 6.06 us, 1 of 60 runs over (2.45 us since, see the design review's AS1)
    * - Links released to READY
      - whole chain
      - at least 0.3 us
-     - @@enable.release_to_ready_us.tt|.2f@@ us
-     - @@enable.release_to_ready_us.ss_cold|.2f@@ us
-     - @@enable.release_to_ready_us.ff_hot|.2f@@ us
+     - 0.53 us
+     - 0.64 us
+     - 0.43 us
    * - Bias at READY against its settled value
      - worst of VGM, VAUX, VLOB, VOCM, VIFCM, VDCM and I_REF
      - at most 1%
-     - @@enable.bias_error_pct.tt|.2f@@%
-     - @@enable.bias_error_pct.ss_cold|.2f@@%
-     - @@enable.bias_error_pct.ff_hot|.2f@@%
+     - 0.12%
+     - 0.05%
+     - 0.26%
    * - DET - DREF at READY over the trip
      - -60 dBm carrier
      - at most 0.3
-     - @@enable.det_ready_to_trip.tt|.3f@@
-     - @@enable.det_ready_to_trip.ss_cold|.3f@@
-     - @@enable.det_ready_to_trip.ff_hot|.3f@@
+     - 0.123
+     - 0.138
+     - 0.060
    * - WAKE from EN's rise to READY
      - peak
      - at most 10% of VDD
-     - @@enable.enable_peak_pct.tt|.2g@@%
-     - @@enable.enable_peak_pct.ss_cold|.2g@@%
-     - @@enable.enable_peak_pct.ff_hot|.2g@@%
+     - 2.4e-05%
+     - 5.5e-05%
+     - 2.1e-05%
    * - READY to WAKE
      - -40 dBm burst starting at READY
      - at most 0.5 us
-     - @@enable.after_ready_us.tt|.3f@@ us
-     - @@enable.after_ready_us.ss_cold|.3f@@ us
-     - @@enable.after_ready_us.ff_hot|.3f@@ us
+     - 0.076 us
+     - 0.088 us
+     - 0.076 us
    * - EN's fall to WAKE low
      - during the burst, WAKE through VDD/2
      - at most 100 ns
-     - @@enable.release_ns.tt|.1f@@ ns
-     - @@enable.release_ns.ss_cold|.1f@@ ns
-     - @@enable.release_ns.ff_hot|.1f@@ ns
+     - 4.2 ns
+     - 5.5 ns
+     - 3.6 ns
    * - WAKE after EN's fall
      - peak from 10 ns after its fall to 1 us after EN fell
      - at most 10% of VDD
-     - @@enable.after_fall_pct.tt|.2g@@%
-     - @@enable.after_fall_pct.ss_cold|.2g@@%
-     - @@enable.after_fall_pct.ff_hot|.2g@@%
+     - 4.3e-07%
+     - 6.7e-08%
+     - 1.7e-06%
    * - I_REF 1 us after EN's fall
      - mean from 0.9 to 1 us
      - at most 100 nA
-     - @@enable.iref_after_fall_na.tt|.2g@@ nA
-     - @@enable.iref_after_fall_na.ss_cold|.2g@@ nA
-     - @@enable.iref_after_fall_na.ff_hot|.2g@@ nA
+     - 3.9e-08 nA
+     - 5.5e-11 nA
+     - 2e-05 nA
    * - Supply current 1 us after EN's fall
      - mean from 0.9 to 1 us
      -
-     - @@enable.idd_after_fall_ua.tt|.3g@@ uA
-     - @@enable.idd_after_fall_ua.ss_cold|.3g@@ uA
-     - @@enable.idd_after_fall_ua.ff_hot|.3g@@ uA
+     - 5.66 uA
+     - 4.75 uA
+     - 9.36 uA
    * - Off current
      - EN low, the last 100 us of 1 ms, from a transient
      - at most 1 uA at tt, 5 uA at ff_hot
-     - @@off_current.off_ua.tt|.3g@@ uA
-     - @@off_current.off_ua.ss_cold|.3g@@ uA
-     - @@off_current.off_ua.ff_hot|.3g@@ uA
+     - 0.0072 uA
+     - 0.000173 uA
+     - 2.26 uA
    * - Charge of one window
-     - EN's rise to READY + 2 us (@@enable.window_us.tt|.2f@@, @@enable.window_us.ss_cold|.2f@@ and @@enable.window_us.ff_hot|.2f@@ us), and the
+     - EN's rise to READY + 2 us (4.92, 5.81 and 4.31 us), and the
        first 1 us after EN's fall
      -
-     - @@window_pc.tt|.0f@@ pC
-     - @@window_pc.ss_cold|.0f@@ pC
-     - @@window_pc.ff_hot|.0f@@ pC
+     - 9743 pC
+     - 8668 pC
+     - 11490 pC
    * - Average current, 1 ms period
-     - one window a period, the off current over the rest
+     - one window a period, the rest at the current 1 us after EN's fall,
+       an upper bound
      - at most 20 uA at tt
-     - @@enable.listen_ua.tt|.1f@@ uA
-     - @@enable.listen_ua.ss_cold|.1f@@ uA
-     - @@enable.listen_ua.ff_hot|.1f@@ uA
+     - 15.4 uA
+     - 13.4 uA
+     - 20.8 uA
    * - DET - DREF at READY over the trip, block testbench
      - IF amplifier, detector and comparator, a 100 mV step and a 10 MHz
        tone at the level of a -56 dBm carrier at EN's rise, four phases of
        the release, 30 mismatch samples, worst
      - at most 0.2
-     - @@enable_step.dref_error_to_trip.tt.max|.3f@@
-     - @@enable_step.dref_error_to_trip.ss_cold.max|.3f@@
-     - @@enable_step.dref_error_to_trip.ff_hot.max|.3f@@
+     - 0.088
+     - 0.071
+     - 0.096
    * - Links released to READY, block testbench
      - the same samples, least
      - at least 0.3 us
-     - @@enable_step.ready_after_release_us.tt.min|.3f@@ us
-     - @@enable_step.ready_after_release_us.ss_cold.min|.3f@@ us
-     - @@enable_step.ready_after_release_us.ff_hot.min|.3f@@ us
+     - 0.499 us
+     - 0.597 us
+     - 0.414 us
 
 The average current is an upper bound: the window is counted to READY plus
 2 us, as a PMIC that reads WAKE for 2 us would leave it, and the rest of the
 period at the off current. Over 30 fixed-seed mismatch samples of the whole
 chain (``make enable-mismatch``, recorded in ``doc/enable_mismatch_tt.rst``
-and ``doc/enable_mismatch_ss_cold.rst``), @@em_tt_summary@@ at tt and
-@@em_ss_summary@@ at ss_cold.
+and ``doc/enable_mismatch_ss_cold.rst``), all 30 samples met every enable row (wake-up 2.69 to 3.10 us, WAKE before READY under 1e-4 % of VDD, DET - DREF at READY at most 0.234 of the trip, WAKE at most 0.083 us after READY) at tt and
+29 of 30 met every row (wake-up 3.47 to 4.08 us, WAKE before READY under 1e-4 % of VDD, DET - DREF at READY at most 0.261 of the trip), and sample 26 gave no wake-up figure because its operating point had fallen back to a transient that stopped mid-way through the power-up, a testbench fault fixed since (design failures, "No operating point with the latch at ss_cold"); both runs used the cells and enable testbench of commit 8bee9b6 at ss_cold.
 
 .. image:: listen_current.png
 
 The average current against the EN period, from 100 us to 100 ms, with one
 window a period, computed by ``scripts/listen_current.py`` (``make
-listen-plot``) from the window, tail and off charges of run ``@@run@@``.
+listen-plot``) from the window, tail and off charges of run ``ci-5b4c5e7``.
+The plot takes the rest of each period at the settled off current of the
+off-current testbench, so at a 1 ms period it reads 9.80, 8.72 and 14.03 uA
+at tt, ss_cold and ff_hot, below the table's row, which takes the rest at
+the current 1 us after EN fell, where the chain has not yet reached its
+off current.
 
 Off-current budget
 ~~~~~~~~~~~~~~~~~~
@@ -440,7 +446,7 @@ Off-current budget
 Every path left on while EN is low is leakage of an off device. The table
 splits the off current by path, from scratch operating points of the whole
 chain with EN low, each block on its own supply source, at tt and at ff_hot
-(the cells of commit @@cells_commit@@, not kept). An operating point finds
+(the cells of commit 8bee9b6, not kept). An operating point finds
 the held nodes where leakage alone would leave them, so its total differs a
 little from the off-current testbench's transient.
 
@@ -478,9 +484,9 @@ little from the off-current testbench's transient.
    * - total, operating point
      - 5.2 nA
      - 2259 nA
-   * - off-current testbench, transient (run ``@@run@@``)
-     - @@off_current.off_ua.tt|nA@@
-     - @@off_current.off_ua.ff_hot|nA@@
+   * - off-current testbench, transient (run ``ci-5b4c5e7``)
+     - 7.2 nA
+     - 2260 nA
 
 Typical characteristics
 -----------------------
@@ -529,8 +535,11 @@ samples from the mixer gain, the detector transfer through the mismatched IF
 amplifier and the comparator trip, each with its own offsets. The mean and
 3 sigma of the samples lie inside the specification's window of -56 to -44
 dBm at every corner, closest at ss_cold (1.36 dB inside the low edge). The
-nominal threshold at tt is -50.71 dBm. The plot shows the samples of run
-``ci-ec7391a`` (``make threshold-plot``).
+nominal threshold at tt is -50.71 dBm. The composition now interpolates the
+detector transfer on log-log scales, where its power law is straight, and
+run ``ci-5b4c5e7`` gives nominal thresholds of -50.59, -51.37 and -47.56 dBm
+at tt, ss_cold and ff_hot, about 0.1 dB above the linear interpolation's.
+The plot shows the samples of run ``ci-ec7391a`` (``make threshold-plot``).
 
 Wake pattern
 ~~~~~~~~~~~~
@@ -648,35 +657,36 @@ SWITCH_FACTOR           IF current from a 915 MHz test current at the quad's    
 IIP3_DBM                odd fit of a DC sweep of the transconductor, extrapolated    12.63 dBm    ``model/transfer_dc.sp``
                         at -20 dBm tones
 THIRD_ORDER_SIGN        +1 where the gain expands with level                         +1           ``model/transfer_dc.sp``
-IF_GAIN_DB              mid-band gain that gives the measured gain at 10 MHz         32.86 dB     ``model/ifamp.sp``
+IF_GAIN_DB              mid-band gain that gives the measured gain at 10 MHz         32.84 dB     ``model/ifamp.sp``
 IF_LOW_HZ, IF_HIGH_HZ   -3 dB band edges                                             0.258 MHz,   ``model/ifamp.sp``
-                                                                                     51.8 MHz
+                                                                                     51.6 MHz
 IF_SWING_V              soft limit of the output amplitude                           1.021 V      ``model/ifamp.sp``
-IF_DELAY_NS             group delay of the mixer load and IF amplifier at 10 MHz     7.70 ns      ``model/load.sp``,
+IF_DELAY_NS             group delay of the mixer load and IF amplifier at 10 MHz     7.73 ns      ``model/load.sp``,
                                                                                                   ``model/ifamp.sp``
-DETECTOR_GAIN_PER_V     DET - DREF per square volt of AP - AN, matched at the trip   0.513 /V     ``model/detector.sp``
+DETECTOR_GAIN_PER_V     DET - DREF per square volt of AP - AN, matched at the trip   0.512 /V     ``model/detector.sp``
 DETECTOR_REST_V         DET - DREF with no tone                                      -0.09 mV     ``model/detector.sp``
-DETECTOR_TAU_NS         time constant of the step response                           56.4 ns      ``model/detector.sp``
-DETECTOR_DELAY_NS       dead time of the step response                               8.9 ns       ``model/detector.sp``
-TRIP_V, HYSTERESIS_V    rising trip and hysteresis of DET - DREF                     17.64 mV,    ``comparator.sp``
+DETECTOR_TAU_NS         time constant of the step response                           56.3 ns      ``model/detector.sp``
+DETECTOR_DELAY_NS       dead time of the step response                               8.95 ns      ``model/detector.sp``
+TRIP_V, HYSTERESIS_V    rising trip and hysteresis of DET - DREF                     17.65 mV,    ``comparator.sp``
                                                                                      4.78 mV
-COMPARATOR_DELAY_NS     WAKE delay behind the model's own detector crossing on a     45.4 ns      ``model/detector.sp``
+COMPARATOR_DELAY_NS     WAKE delay behind the model's own detector crossing on a     45.8 ns      ``model/detector.sp``
                         -40 dBm step of the detector and comparator
-WAKEUP_NS               EN's rise to READY on the bias cell alone, after 2 us with   @@model.WAKEUP_NS|.0f@@ ns      ``model/wakeup.sp``
+WAKEUP_NS               EN's rise to READY on the bias cell alone, after 2 us with   2897 ns      ``model/wakeup.sp``
                         EN low
 ======================  ===========================================================  ===========  ==============================
 
 The same bench compares the model with transistor simulations at the same
-corner. Only the conversion gain is held to a limit (within 1 dB at tt).
+corner. The fit and the comparison are from the model bench of run
+``ci-5b4c5e7``. Only the conversion gain is held to a limit (within 1 dB at tt).
 
 =====================  ===========  ===========  ===========  ==============================================
 figure at tt           model        transistors  difference   transistor testbench
 =====================  ===========  ===========  ===========  ==============================================
 conversion gain        10.31 dB     10.30 dB     +0.02 dB     ``conv_gain.sp``
 IIP3 at -20 dBm        12.63 dBm    16.28 dBm    -3.66 dB     ``iip3.sp``
-wake threshold         -50.51 dBm   -50.71 dBm   +0.20 dB     threshold composition, nominal sample
-wake latency           0.0695 us    0.0708 us    -0.0013 us   ``model/latency.sp`` (the wake stimulus, 0.9 us)
-wake-up time T_WU      @@model.wakeup_us|.2f@@ us      @@enable.wakeup_us.tt|.2f@@ us      @@model.wakeup_diff|+.2f@@ us     ``enable.sp`` (whole chain, LO starting at EN)
+wake threshold         -50.48 dBm   -50.59 dBm   +0.12 dB     threshold composition, nominal sample
+wake latency           0.0710 us    0.0713 us    -0.0003 us   ``model/latency.sp`` (the wake stimulus, 0.9 us)
+wake-up time T_WU      2.90 us      2.92 us      -0.02 us     ``enable.sp`` (whole chain, LO starting at EN)
 =====================  ===========  ===========  ===========  ==============================================
 
 The model's IIP3 is that of the transconductor alone, fitted from a DC sweep

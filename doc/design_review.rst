@@ -319,8 +319,8 @@ selectivity, layout and trim); DC3 is fixed by the duty-cycled mode.
        duty-cycled mode leaves the VGM and VAUX paths as they were: no
        switch is in either, and both voltages rest on their capacitors while
        EN is low, because with VLOB at VSS nothing discharges them.
-     - ``iip3_aux_improvement`` on the extracted core at tt, @@aux_tt@@ in
-       run ``@@run@@``, still met; ``iip3_aux_mismatch`` stays out of reach
+     - ``iip3_aux_improvement`` on the extracted core at tt, 6.05 dB in
+       run ``ci-5b4c5e7``, still met; ``iip3_aux_mismatch`` stays out of reach
        and listed in ``signoff/pending``.
    * - DC2
      - The degeneration string is mirrored, not interleaved, so a linear
@@ -339,10 +339,10 @@ selectivity, layout and trim); DC3 is fixed by the duty-cycled mode.
        and WAKE is released 0.3 us or more after the links. Fixed.
      - ``make enable-mismatch`` at tt and ss_cold, 30 samples of the whole
        chain each with the LO starting at EN under a -60 dBm carrier:
-       @@em_tt_summary@@ at tt and @@em_ss_summary@@ at ss_cold
+       all 30 samples met every enable row (wake-up 2.69 to 3.10 us, WAKE before READY under 1e-4 % of VDD, DET - DREF at READY at most 0.234 of the trip, WAKE at most 0.083 us after READY) at tt and 29 of 30 met every row (wake-up 3.47 to 4.08 us, WAKE before READY under 1e-4 % of VDD, DET - DREF at READY at most 0.261 of the trip), and sample 26 gave no wake-up figure because its operating point had fallen back to a transient that stopped mid-way through the power-up, a testbench fault fixed since (design failures, "No operating point with the latch at ss_cold"); both runs used the cells and enable testbench of commit 8bee9b6 at ss_cold
        (``doc/enable_mismatch_tt.rst``, ``doc/enable_mismatch_ss_cold.rst``).
        In CI, ``wake_low_at_enable`` (nominal, every corner, WAKE peak at
-       most @@enable_peak_max@@ % of VDD) and ``enable_step_mismatch``.
+       most 5e-05 % of VDD) and ``enable_step_mismatch``.
    * - DC4
      - A single -40 dBm carrier at 935 or 965 MHz raises WAKE at tt.
      - serious
@@ -373,8 +373,8 @@ mode; PR5 belongs to the IF band-pass, which is later work.
      - BGOOD is latched at its first rise and cleared only through the
        supply's headroom check; READY is BGOOD, the headroom check and the
        wake-up delay together. Fixed.
-     - ``wakeup_time`` (@@wakeup_all@@ at tt, ss_cold and ff_hot) and
-       ``wake_after_ready`` (@@after_ready_all@@) on the enable testbench,
+     - ``wakeup_time`` (2.92, 3.81, 2.31 us at tt, ss_cold and ff_hot) and
+       ``wake_after_ready`` (0.076, 0.088, 0.076 us) on the enable testbench,
        and ``startup_with_enable_low``, with EN rising only after BGOOD.
    * - PR2
      - The average-current goal failed by arithmetic: 2.07 mA for 5 us every
@@ -382,7 +382,7 @@ mode; PR5 belongs to the IF band-pass, which is later work.
      - serious
      - The budget is the charge of one EN window over a 1 ms period plus
        the off current over the rest. Fixed.
-     - ``listen_current``: @@listen_tt@@ at tt, an upper bound (the window
+     - ``listen_current``: 15.4 uA at tt, an upper bound (the window
        counts EN's rise to READY plus 2 us and 1 us after EN falls).
    * - PR3
      - Thirty whole-chain samples of the EN rise at three corners would
@@ -393,7 +393,7 @@ mode; PR5 belongs to the IF band-pass, which is later work.
        driven by twice the largest LO-start step, and the whole-chain
        samples are the recorded ``make enable-mismatch``. Fixed.
      - ``enable_step_mismatch`` (30 samples, every corner, worst
-       @@estep_worst@@ of the trip against 0.2), and the recorded runs of
+       0.096 of the trip against 0.2), and the recorded runs of
        DC3.
    * - PR4
      - The start-up pull-up XMS1 alone drew about 1 uA, the whole
@@ -401,8 +401,8 @@ mode; PR5 belongs to the IF band-pass, which is later work.
      - moderate
      - XMS1 is cut at its source while the bias is off, and every path
        left on is listed in the datasheet's off-current budget. Fixed.
-     - ``off_current`` (@@off_tt@@ at tt, @@off_ss@@ at ss_cold) and
-       ``off_current_hot`` (@@off_ff@@ at ff_hot), from a 1 ms transient
+     - ``off_current`` (7.2 nA at tt, 0.173 nA at ss_cold) and
+       ``off_current_hot`` (2.26 uA at ff_hot), from a 1 ms transient
        with EN low.
    * - PR5
      - A band-pass low edge in the first IF link would cost about 1 dB of
@@ -411,7 +411,7 @@ mode; PR5 belongs to the IF band-pass, which is later work.
      - Planned for later work with the band-pass: both edges after the
        first stage. Not built yet.
      - Not run yet; ``conversion_gain`` at ff_hot stays the guard
-       (@@gain_ff@@ in run ``@@run@@``).
+       (8.67 dB in run ``ci-5b4c5e7``).
    * - PR6
      - VIFCM's divider can't hold six links quickly: about 1.35 us of time
        constant, still 40 mV off at 3 us.
@@ -420,7 +420,7 @@ mode; PR5 belongs to the IF band-pass, which is later work.
        on only while the links are held; T_WU sized from the enable
        testbench. Fixed.
      - ``enable_step_mismatch`` at READY, and ``bias_settled_at_ready``
-       (every bias within @@bias_err_max@@ % of its settled value at READY,
+       (every bias within 0.26 % of its settled value at READY,
        worst corner).
 
 Second review of the plan after the specification
@@ -447,11 +447,18 @@ second drawing of the core) and say so.
      - serious
      - The bias runs while EN is high or BGOOD is low; the latch comes up
        cleared and is held clear while the headroom check is low; READY is
-       gated by that check. Fixed.
+       gated by that check. Fixed, but in run ``ci-5b4c5e7`` one ff_hot
+       sample's BGOOD fell in the first EN window for a reason not found
+       yet. A pull-down on the headroom filter while the bias is off
+       mends that sample (2.34 us), and 60 runs at ff_hot on the final
+       cells give at most 2.45 us (``signoff sim``, not kept); CI has not
+       run on them.
      - ``startup_with_enable_low``, ``wake_low_with_enable_low`` and
        ``bgood_with_enable_low``: 30 samples at every corner, at the 10 us
-       and 500 us ramps with EN low, first wake-up at most @@first_wu_max@@
-       after the first EN window. ``slow_ramp_wake`` and
+       and 500 us ramps with EN low: READY at most 3.11 and 4.12 us after
+       the first EN window at tt and ss_cold in run ``ci-5b4c5e7``, and
+       6.06 us on one of 60 runs at ff_hot (sample 30 of the 500 us ramp,
+       where BGOOD fell in the first window). ``slow_ramp_wake`` and
        ``bgood_supply_level`` keep the 500 us ramp with EN tied high.
    * - AS2
      - A delay made from I_REF alone would give about 6.7 us at ss_cold
@@ -460,9 +467,9 @@ second drawing of the core) and say so.
      - The delay current mixes I_REF and the falling current as the main
        pair's current does, into a 4 pF MIM capacitor, set at ss_cold with
        margin. Fixed.
-     - ``wakeup_time`` at every corner (@@wakeup_all@@), and
+     - ``wakeup_time`` at every corner (2.92, 3.81, 2.31 us), and
        ``bias_settled_at_ready`` at ff_hot, where T_WU is shortest
-       (@@bias_err_ff@@ %).
+       (0.26 %).
    * - AS3
      - A second-order high side would let a 935 MHz blocker wake the chain
        at ff_hot.
@@ -480,7 +487,7 @@ second drawing of the core) and say so.
      - ``enable_step_mismatch``, ``wake_low_enable_step_mismatch`` and
        ``ready_after_release_mismatch`` (a 10 MHz tone at the level of a
        -56 dBm carrier at four phases of the release, 30 samples, every
-       corner; least gap @@estep_gap_min@@), ``ready_after_release`` on
+       corner; least gap 0.414 us), ``ready_after_release`` on
        the whole chain, and the planted fault ``ready_with_release``.
    * - AS5
      - The trim can't be loaded, and its power-up code decides a binding
@@ -494,8 +501,8 @@ second drawing of the core) and say so.
      - A budget for each new testbench: the enable testbench at most 15
        CPU-minutes a corner, the block mismatch testbench at most 20 for its
        30 samples. Fixed.
-     - Run ``@@run@@``: @@cpu_summary@@; the whole of ``.ci/run`` took
-       @@ci_time@@ on 8 cores.
+     - Run ``ci-5b4c5e7``: the enable testbench took 22.6 run-minutes for its three corners (7.5 a corner against 15) and the enable-step testbench 26.6 for its 93 runs at three corners (8.9 a corner's 30 samples against 20); the start-up testbench with EN low took 19.9 and the off-current testbench 3.3; the whole of ``.ci/run`` took
+       72 minutes for the main configuration's specification check alone (4309 s), and the run was stopped after 82 minutes during the planted faults, over the 45-minute budget: the always-on whole-chain testbenches ran about twice as long as in run ci-ec7391a (threshold 147.5 against 61 run-minutes, IIP3 124 against 75, auxiliary pair 95 against 43), which is not explained yet on 8 cores.
    * - AS7
      - Shared diffusion can't leave DP with no wire; a short strap remains.
      - moderate

@@ -451,11 +451,41 @@ No operating point with the latch at ss_cold
    BGOOD's latch is the one stored state in the chain. With no guess,
    Newton found no operating point on several testbenches at ss_cold, and
    the transient that ngspice starts instead could leave BGOOD low, so the
-   bias never ran. The bias cell sets BGOOD high as a node guess and both
-   configurations raise ngspice's operating-point iteration limit to 500.
-   Not fully mended: on some ss_cold testbenches (bias loops, comparator,
-   off current) ngspice still falls back to its transient operating point,
-   which then finds BGOOD set; the rows are met there.
+   bias never ran. The first fix guessed BGOOD set in the bias cell and
+   raised ngspice's iteration limit to 500. In ``make enable-mismatch
+   CORNER=ss_cold`` on the cells and enable testbench of commit 8bee9b6
+   sample 26 still fell back to the transient operating point, which stopped
+   with BGOOD's delay still charging (BGOOD low, DLY at 0.43 V), so the run
+   began mid-way through the power-up, READY never rose in its 8 us, and
+   the sample gave no wake-up figures. Each failed Newton attempt also ran
+   to the raised limit: the threshold testbench's transfer deck took 32 s
+   at tt against 22 s without it (scratch runs, not kept). The bias cell now
+   guesses the whole settled power-on state (BGOOD, the delay node, BSET,
+   the wake-up delay and DONE). With that and the default iteration limit,
+   sample 26's deck gave a wake-up of 3.63 us, and the nominal bias-loop,
+   comparator, off-current, start-up, slow-ramp, enable and enable-step
+   testbenches at ss_cold solved their operating points without the
+   transient fallback (``signoff sim`` at ss_cold, not kept). In run
+   ``ci-5b4c5e7``, though, threshold sample 4 at ss_cold fell back to the
+   transient at each of its transfer deck's operating points and landed
+   with no signal through the IF amplifier (0.17 mV of DET - DREF at the
+   largest tone), so the limit of 500 is back, beside the fuller guess.
+
+BGOOD falling in the first EN window
+   Not understood yet. In run ``ci-5b4c5e7``, on sample 30 of the 500 us
+   ramp at ff_hot with EN low, BGOOD was set before EN rose and fell 1.8 us
+   into the first window, just before DONE rose, with CLEAR, BSET and HSF
+   low at the 100 ns steps the testbench records; the 10 us delay then ran
+   again and READY came 6.06 us after EN. A pull-down that empties HSF while
+   the bias is off (XOHF, beside XOHS on HS) gives 2.34 us on the same deck,
+   and 60 runs at ff_hot give 2.11 to 2.45 us (``signoff sim``, not kept).
+   The device stays as a guard; the cause still wants a run that records
+   the latch at fine steps.
+
+Device name taken twice
+   The first pull-down on HSF was named XOHS, which the headroom sense
+   already uses for HS, and every testbench with the bias cell stopped on
+   ngspice's "device already exists". It is XOHF.
 
 Off current spent by logic leakage
    A pfet_01v8_lvt of 1/0.35 with V_GS at zero leaks about 0.65 uA at
