@@ -613,8 +613,11 @@ placed and routed by the stock OpenROAD flow on sky130hd (``make
 testmode``). In run ``ci-ec7391a`` the routed block has a worst setup slack of
 75.58 ns and a worst hold slack of 0.20 ns over the slow (ss, -40 C, 1.60 V)
 and fast (ff, -40 C, 1.95 V) libraries with a 5% derate, and no routing,
-antenna or DRC violation. The clock-to-output times in the table come from
-one ``report_checks`` run by hand on that block, not from CI. The
+antenna or DRC violation. With the READY input, ``make testmode`` on the
+final logic gives 75.99 ns and 0.21 ns, with no violation and every case as
+expected (a run in the working tree, not kept). The clock-to-output times in
+the table come from one ``report_checks`` run by hand on the block of run
+``ci-ec7391a``, not from CI. The
 self-checking testbench (``benches/testmode/testmode_tb.sv``) drives the
 logic with the model as the chain and checks the exact count for a clean
 pattern and one with dropped bits, a WAKE high at the opening, TESTEN

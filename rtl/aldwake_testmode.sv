@@ -34,31 +34,22 @@ module aldwake_testmode (
         end
     end
 
-    // Synchronise WAKE
-    logic wake_first_stage;
+    // Synchronise WAKE and READY, each through two flops
+    logic [1:0] input_first_stage;
+    logic [1:0] input_synchronised;
+    always_ff @(posedge TCLK or negedge reset_n) begin
+        if (!reset_n) begin
+            input_first_stage <= '0;
+            input_synchronised <= '0;
+        end else begin
+            input_first_stage <= {READY, WAKE};
+            input_synchronised <= input_first_stage;
+        end
+    end
     logic wake_synchronised;
-    always_ff @(posedge TCLK or negedge reset_n) begin
-        if (!reset_n) begin
-            wake_first_stage <= 1'b0;
-            wake_synchronised <= 1'b0;
-        end else begin
-            wake_first_stage <= WAKE;
-            wake_synchronised <= wake_first_stage;
-        end
-    end
-
-    // Synchronise READY
-    logic ready_first_stage;
     logic ready_synchronised;
-    always_ff @(posedge TCLK or negedge reset_n) begin
-        if (!reset_n) begin
-            ready_first_stage <= 1'b0;
-            ready_synchronised <= 1'b0;
-        end else begin
-            ready_first_stage <= READY;
-            ready_synchronised <= ready_first_stage;
-        end
-    end
+    assign wake_synchronised = input_synchronised[0];
+    assign ready_synchronised = input_synchronised[1];
 
     test_state state;
     logic [$clog2(WINDOW_CYCLES) - 1:0] window_cycle;
