@@ -7,9 +7,11 @@
 * that ngspice starts instead can leave BGOOD low. With BGOOD alone guessed,
 * one ss_cold mismatch sample of the enable testbench still fell back to the
 * transient, which stopped with BGOOD's delay still charging, so READY never
-* rose. Guessing the delay and wake-up nodes as well lets gmin stepping
-* converge at once, at ngspice's default iteration limit.
-.nodeset v(BGOOD)=1.62 v(BGOOD_N)=0 v(DLY)=1.62 v(BGN)=0 v(BSET)=1.62 v(WD)=1.62 v(DONE)=1.62
+* rose. The delay, wake-up and release nodes are guessed as well: with the
+* release chain left to Newton, a threshold sample's operating points still
+* fell back to the transient and held the IF links, so no signal passed.
+.nodeset v(BGOOD)=1.62 v(BGOOD_N)=0 v(DLY)=1.62 v(BGN)=0 v(BSET)=1.62 v(WD)=1.62 v(WD_N)=0 v(DONE)=1.62
+.nodeset v(HS)=0 v(HSF)=0 v(HS_OK)=1.62 v(CLEAR)=0 v(CLEAR_N)=1.62 v(RELEASE)=1.62 v(RELEASE_N)=0 v(HOLD_N)=1.62 v(RD)=1.62 v(RD_N)=0 v(READY)=1.62
 
 * Generate the reference current
 * Use pfet_01v8_lvt mirrors, because a pfet_01v8 needs about 1.36 V of V_SG

@@ -470,6 +470,12 @@ No operating point with the latch at ss_cold
    transient at each of its transfer deck's operating points and landed
    with no signal through the IF amplifier (0.17 mV of DET - DREF at the
    largest tone), so the limit of 500 is back, beside the fuller guess.
+   ``signoff sim`` of the threshold at ss_cold over 30 samples then failed
+   the same way on sample 18 (not kept). The guess now covers the release
+   chain too (HS, HSF, HS_OK, CLEAR, RELEASE, HOLD_N, RD and READY), and
+   sample 18's transfer deck then solved every operating point without the
+   fallback, with 19.6 mV of DET - DREF at the sixth tone against 1.3 mV
+   (scratch run, not kept).
 
 BGOOD falling in the first EN window
    Not understood yet. In run ``ci-5b4c5e7``, on sample 30 of the 500 us
