@@ -18,7 +18,6 @@ Vdd vdd 0 {vdd}
 Ven en_drive 0 PWL(0 {vdd} {off_at} {vdd} {off_at + 2n} 0 {on_at} 0 {on_at + 2n} {vdd} {fall_at} {vdd} {fall_at + 2n} 0)
 Ren en_drive en 1k
 Xtop rfp rfn lop lon en wake ready vdd 0 aldwake_top
-
 Cwake wake 0 1p
 Cready ready 0 1p
 

@@ -18,7 +18,6 @@ Xrf rfp rfn env bench_rf_source
 Rlop lop 0 50
 Rlon lon 0 50
 Xtop rfp rfn lop lon en wake ready vdd 0 aldwake_top
-
 Cwake wake 0 1p
 Cready ready 0 1p
 

@@ -2,14 +2,9 @@
 .subckt aldwake_bias VDD VSS EN VGM VAUX VLOB VOCM VIFCM VDCM BGOOD READY HOLD_N OFF IB_CM IB_IF IB_DET IB_CMP IB_TH
 
 * Guess the settled power-on state for the operating point
-* The latch is the one stored state in the chain. With no guess, Newton found
-* no operating point on several testbenches at ss_cold, and the transient
-* that ngspice starts instead can leave BGOOD low. With BGOOD alone guessed,
-* one ss_cold mismatch sample of the enable testbench still fell back to the
-* transient, which stopped with BGOOD's delay still charging, so READY never
-* rose. The delay, wake-up and release nodes are guessed as well: with the
-* release chain left to Newton, a threshold sample's operating points still
-* fell back to the transient and held the IF links, so no signal passed.
+* The latch and the delays are stored states. Guessed only in part, Newton
+* failed at ss_cold and ngspice's transient fallback could start the run
+* mid-way through the power-up, with BGOOD low or the IF links held.
 .nodeset v(BGOOD)=1.62 v(BGOOD_N)=0 v(DLY)=1.62 v(BGN)=0 v(BSET)=1.62 v(WD)=1.62 v(WD_N)=0 v(DONE)=1.62
 .nodeset v(HS)=0 v(HSF)=0 v(HS_OK)=1.62 v(CLEAR)=0 v(CLEAR_N)=1.62 v(RELEASE)=1.62 v(RELEASE_N)=0 v(HOLD_N)=1.62 v(RD)=1.62 v(RD_N)=0 v(READY)=1.62
 
@@ -133,12 +128,9 @@ XWOP DONE WD_N VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 p
 * which cleared BGOOD through CLEAR. A supply fault lasts far longer than 1 us.
 XRHS HS HSF VSS sky130_fd_pr__res_high_po w=0.35 l=536 $ 500 kohm with 2 pF, 1 us
 XCHS HSF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* Empty the filter while the bias is off, as XOHS empties HS. On one ff_hot
-* sample after the 500 us ramp with EN low, BGOOD fell 1.8 us into the first
-* EN window and the wake-up took 6.06 us; with this device the same deck
-* gives 2.34 us. Why BGOOD fell is not understood yet: the recorded HSF was
-* already low before EN rose, and CLEAR and BSET read low at the recorded
-* 100 ns steps.
+* Empty the filter while the bias is off, as XOHS empties HS. A guard: it
+* mended one ff_hot sample whose BGOOD fell in the first EN window, for a
+* reason not yet found (design failures, BGOOD falling in the first EN window).
 XOHF HSF OFF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restarts the filter at every RUN rise
 
 * Release the links once EN, BGOOD, the headroom and the delay agree

@@ -11,11 +11,10 @@ Ren en_drive en 1k
 Xbias vdd 0 en vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
 Cready ready 0 20f
 
-
 * Load VGM with the 10 pF of the RF input's terminations
 Cvgm vgm 0 10p
 
-* Sink each bias current from VDD through a diode-like load
+* Hold each sink's output at VDD, as the chain's diode loads hold it near VDD
 Vibcm vdd ibcm 0
 Vibif vdd ibif 0
 Vibdet vdd ibdet 0
