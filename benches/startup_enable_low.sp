@@ -13,6 +13,12 @@ Ven en_drive 0 PWL(0 0 {on_at} 0 {on_at + 2n} {vdd})
 Ren en_drive en 1k
 Vramp ramp_mark 0 {ramp_us}
 Rramp ramp_mark 0 1meg
+* Put a time point every 20 ns through the EN window, as the 10 us ramp's
+* step does throughout. With 100 ns steps the wake-up delay's edge and the
+* BGOOD latch moved in one step, and on one ss_cold sample Newton settled
+* the latch on its cleared side; with 20 ns the same sample stays set.
+Vgrid grid 0 PWL(0 0 {on_at} 0 {on_at + 10n} 1m {on_at + 20n} 0 r={on_at})
+Rgrid grid 0 1meg
 
 * Attach the idle RF and LO source networks
 Venv env 0 0
