@@ -128,9 +128,8 @@ XWOP DONE WD_N VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 p
 * which cleared BGOOD through CLEAR. A supply fault lasts far longer than 1 us.
 XRHS HS HSF VSS sky130_fd_pr__res_high_po w=0.35 l=536 $ 500 kohm with 2 pF, 1 us
 XCHS HSF VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* Empty the filter while the bias is off, as XOHS empties HS. A guard: it
-* mended one ff_hot sample whose BGOOD fell in the first EN window, for a
-* reason not yet found (design failures, BGOOD falling in the first EN window).
+* Empty the filter while the bias is off, as XOHS empties HS, so that every
+* RUN rise starts it from the same state.
 XOHF HSF OFF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restarts the filter at every RUN rise
 
 * Release the links once EN, BGOOD, the headroom and the delay agree

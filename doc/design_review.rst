@@ -488,7 +488,9 @@ second drawing of the core) and say so.
        ``ready_after_release_mismatch`` (a 10 MHz tone at the level of a
        -56 dBm carrier at four phases of the release, 30 samples, every
        corner; least gap 0.414 us), ``ready_after_release`` on
-       the whole chain, and the planted fault ``ready_with_release``.
+       the whole chain, and the planted fault ``ready_with_release``,
+       which ``ready_after_release_block`` (the same testbench with
+       nominal devices, every corner) must catch.
    * - AS5
      - The trim can't be loaded, and its power-up code decides a binding
        row.

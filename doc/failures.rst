@@ -478,15 +478,23 @@ No operating point with the latch at ss_cold
    (scratch run, not kept).
 
 BGOOD falling in the first EN window
-   Not understood yet. In run ``ci-5b4c5e7``, on sample 30 of the 500 us
-   ramp at ff_hot with EN low, BGOOD was set before EN rose and fell 1.8 us
-   into the first window, just before DONE rose, with CLEAR, BSET and HSF
-   low at the 100 ns steps the testbench records; the 10 us delay then ran
-   again and READY came 6.06 us after EN. A pull-down that empties HSF while
-   the bias is off (XOHF, beside XOHS on HS) gives 2.34 us on the same deck,
-   and 60 runs at ff_hot give 2.11 to 2.45 us (``signoff sim``, not kept).
-   The device stays as a guard; the cause still wants a run that records
-   the latch at fine steps.
+   In run ``ci-5b4c5e7``, on sample 30 of the 500 us ramp at ff_hot with EN
+   low, BGOOD was set before EN rose and fell 1.8 us into the first window,
+   just before DONE rose, with CLEAR, BSET and HSF low at the 100 ns steps
+   the testbench records; the 10 us delay then ran again and READY came
+   6.06 us after EN. A pull-down that empties HSF while the bias is off
+   (XOHF, beside XOHS on HS) gave 2.34 us on that deck. In run ``ci-7d10afc``
+   sample 21 of the same ramp at ss_cold found no READY at all. Cause,
+   found on that sample with the sign-off's own ngspice settings: the
+   testbench's 100 ns largest step on the 500 us ramp let the wake-up
+   delay's DONE edge and the BGOOD latch move within one step, and Newton
+   settled the latch on its cleared side (BGOOD from 1.62 V to 0.69 V in
+   one step, with CLEAR at 0 V, so no clearing path conducted). It is
+   numerical, not a circuit fault: with a 20 ns largest step READY came
+   3.73 us after EN. Fix: the testbench puts a time point every 20 ns
+   through the first EN window with a small grid source, and READY comes
+   3.75 us after EN on that sample. XOHF stays, as a pull-down that
+   restarts the filter at every RUN rise.
 
 Device name taken twice
    The first pull-down on HSF was named XOHS, which the headroom sense
