@@ -447,12 +447,12 @@ second drawing of the core) and say so.
      - serious
      - The bias runs while EN is high or BGOOD is low; the latch comes up
        cleared and is held clear while the headroom check is low; READY is
-       gated by that check. Fixed, but in run ``ci-5b4c5e7`` one ff_hot
-       sample's BGOOD fell in the first EN window for a reason not found
-       yet. A pull-down on the headroom filter while the bias is off
-       mends that sample (2.34 us), and 60 runs at ff_hot on the final
-       cells give at most 2.45 us (``signoff sim``, not kept); CI has not
-       run on them.
+       gated by that check. Fixed. In runs ``ci-5b4c5e7`` (one ff_hot
+       sample) and ``ci-7d10afc`` (one ss_cold sample) BGOOD fell in the
+       first EN window; the cause was the testbench's 100 ns largest
+       step, which let the delay's edge and the latch move in one step,
+       and the testbench now puts a time point every 20 ns through that
+       window (design failures, "BGOOD falling in the first EN window").
      - ``startup_with_enable_low``, ``wake_low_with_enable_low`` and
        ``bgood_with_enable_low``: 30 samples at every corner, at the 10 us
        and 500 us ramps with EN low: READY at most 3.11 and 4.12 us after

@@ -89,14 +89,18 @@ carries out_of_reach and stays listed in `signoff/pending` with its best figure.
 with every figure of the mode in the datasheet's section on duty-cycled
 listening. Over 30 mismatch samples of the whole chain (`make
 enable-mismatch`), all 30 samples met every enable row (wake-up 2.69 to 3.10 us, WAKE before READY under 1e-4 % of VDD, DET - DREF at READY at most 0.234 of the trip, WAKE at most 0.083 us after READY) at tt and 29 of 30 met every row (wake-up 3.47 to 4.08 us, WAKE before READY under 1e-4 % of VDD, DET - DREF at READY at most 0.261 of the trip), and sample 26 gave no wake-up figure because its operating point had fallen back to a transient that stopped mid-way through the power-up, a testbench fault fixed since (design failures, "No operating point with the latch at ss_cold"); both runs used the cells and enable testbench of commit 8bee9b6 at ss_cold.
-(5) On one of 60 runs at ff_hot (sample 30 of the 500 us ramp with EN low),
-BGOOD fell 1.8 us into the first EN window, with the latch's clear and set
-inputs both low at the 100 ns steps the testbench records, and READY came
-6.06 us after EN. A pull-down that empties the headroom filter while the bias
-is off (XOHF) gives 2.34 us on the same deck, and `signoff sim
-signoff/aldwake.toml startup_enable_low --corner ff_hot --samples 30` on the
-final cells gives 2.11 to 2.45 us over all 60 runs (not kept), but why BGOOD
-fell is not understood yet, and CI has not run on those cells.
+(5) On one of 60 runs at ff_hot in run ``ci-5b4c5e7`` (sample 30 of the
+500 us ramp with EN low), BGOOD fell 1.8 us into the first EN window and
+READY came 6.06 us after EN, and in run ``ci-7d10afc`` sample 21 of the same
+ramp at ss_cold found no READY at all. The cause was numerical: the
+testbench's 100 ns largest step on the 500 us ramp let the wake-up delay's
+edge and the BGOOD latch move within one step, and Newton settled the latch
+on its cleared side. The testbench now puts a time point every 20 ns
+through the first EN window (commit 04b8be3); `signoff sim
+signoff/aldwake.toml startup_enable_low --corner tt,ss_cold,ff_hot --at
+ramp_us=10,500 --samples 30` on that commit (run ``sel_all``) met every row
+of the testbench on all 180 runs, with READY at most 4.15 us after EN
+(design failures, "BGOOD falling in the first EN window").
 
 The start-up, slow-ramp, loop-stability, common-mode step, supply-step,
 strong-burst and mismatch rows are printed by the same run, and what it
