@@ -83,8 +83,8 @@ each 50 ohm half of the source has an EMF amplitude of sqrt(200 ohm * P)
 Electrical characteristics
 --------------------------
 
-The figures are from ``make test`` in a clean clone of commit ec7391a (run
-``ci-ec7391a``), unless a row names another run. A figure marked extracted
+The figures are from ``make test`` in a clean clone of commit 8053523 (run
+``ci-8053523``), unless a row names another run. A figure marked extracted
 comes from a testbench that holds the drawn core as extracted (capacitance
 only, with the other blocks as schematics), schematic from one that holds no
 core, and model from the real-number model. Rows that the specification
@@ -113,15 +113,15 @@ holds at typical only show the other corners where the testbench prints them.
      - two tones of -20 dBm at 915 and 920 MHz, IM3 at 5 and 20 MHz, lower
        side
      - at least 0 dBm (6 dBm stretch)
-     - 16.28 dBm
-     - 11.93 dBm
-     - 15.70 dBm
+     - 16.29 dBm
+     - 11.90 dBm
+     - 15.72 dBm
      - extracted
    * - IIP3 over 15 mismatch samples
      - as above, fixed seeds
      - at least 0 dBm
-     - 13.13 to 17.57 dBm
-     - 10.02 to 12.60 dBm
+     - 14.90 to 18.14 dBm
+     - 10.85 to 13.25 dBm
      - not run
      - extracted
    * - IIP3 improvement by the auxiliary pair
@@ -134,7 +134,8 @@ holds at typical only show the other corners where the testbench prints them.
    * - The same over 15 mismatch samples
      - fixed seeds
      - at least 6 dB
-     - 4.55 to 8.10 dB, 9 samples below 6 dB (unmet, out of reach)
+     - 3.84 to 7.81 dB, 11 samples below 6 dB (unmet, out of reach; best
+       4.55 to 8.10 dB on the cells before the duty-cycled mode)
      - not run
      - not run
      - extracted
@@ -150,34 +151,34 @@ holds at typical only show the other corners where the testbench prints them.
        record
      - at least 50 mV
      - 117 mV
-     - 73 mV
+     - 71 mV
      - 98 mV
      - extracted
    * - Load common-mode loop phase margin
      - two-injection loop gain, IF amplifier as load
      - at least 60 deg
      - 83.4 deg
-     - 83.7 deg
-     - 83.9 deg
+     - 83.8 deg
+     - 84.0 deg
      - extracted
    * - IF amplifier gain
      - 10 MHz, driven like the mixer output, loaded by the detector
      - at least 29 dB
-     - 32.69 dB
-     - 30.22 dB
-     - 34.27 dB
+     - 32.66 dB
+     - 30.19 dB
+     - 34.25 dB
      - schematic
    * - Wake latency
      - step from -60 to -40 dBm to WAKE at VDD/2, whole chain
      - at most 0.5 us
      - 0.071 us
-     - 0.082 us
-     - 0.071 us
+     - 0.083 us
+     - 0.072 us
      - extracted
    * - WAKE in a -60 dBm carrier
      - peak through 0.6 us, whole chain
      - at most 10% of VDD
-     - 4.0e-8 %
+     - 8.5e-7 %
      - 3.9e-8 %
      - 2.2e-7 %
      - extracted
@@ -200,38 +201,38 @@ holds at typical only show the other corners where the testbench prints them.
      - composed from block testbenches, mean and 3 sigma of 30 fixed-seed
        samples
      - -56 to -44 dBm
-     - -50.82 (-52.97 to -48.67) dBm
-     - -51.68 (-54.64 to -48.72) dBm
-     - -47.82 (-49.00 to -46.64) dBm
+     - -50.60 (-52.64 to -48.30) dBm
+     - -51.37 (-54.33 to -47.60) dBm
+     - -47.56 (-48.90 to -46.07) dBm
      - extracted
    * - Threshold margin with no RF
      - comparator trip less DET - DREF through the mismatched IF amplifier,
        least of 30 samples
      - at least 0 mV
-     - 14.1 mV
-     - 9.8 mV
-     - 20.8 mV
+     - 15.4 mV
+     - 11.5 mV
+     - 21.9 mV
      - extracted
    * - Bias settling
      - every bias output within 1%, counted from the end of a 10 us supply
        ramp
      - at most 20 us
-     - 3.81 us
-     - 6.76 us
-     - 2.40 us
+     - 6.88 us
+     - 17.48 us
+     - 2.66 us
      - schematic
    * - WAKE during start-up
      - peak through a 10 us and a 500 us supply ramp, 30 samples each
      - at most 10% of VDD
-     - 0.071 %
-     - 0.098 %
-     - 0.049 %
+     - 0.070 %
+     - 0.097 %
+     - 0.048 %
      - schematic
    * - Supply at which BGOOD rises
      - 500 us ramp, 30 samples
      - at most 1.52 V
+     - 1.18 V
      - 1.17 V
-     - 1.19 V
      - 1.40 V
      - schematic
    * - Supply step
@@ -260,7 +261,7 @@ holds at typical only show the other corners where the testbench prints them.
      - routed on sky130hd, worst of the slow and fast corners, 5% derate,
        100 ns period
      - at least 0 ns
-     - setup 75.58 ns, hold 0.20 ns
+     - setup 75.99 ns, hold 0.21 ns
      -
      -
      - routed
@@ -299,7 +300,7 @@ its first window at any time after BGOOD has risen (about 10 us of running
 bias after the ramp). The LO and RF may start at EN's rise: the hold keeps
 the LO-start step out of the detector.
 
-The figures are from run ``ci-5b4c5e7``, the nominal chain with the core
+The figures are from run ``ci-8053523``, the nominal chain with the core
 extracted, unless the row says otherwise. EN rises after BGOOD under a -60
 dBm carrier with the LO starting at EN, a -40 dBm burst starts at READY,
 and EN falls during the burst.
@@ -323,16 +324,16 @@ and EN falls during the burst.
    * - Same, after 1 ms with EN low
      - off-current testbench
      - at most 5 us
-     - 2.92 us
-     - 3.80 us
-     - 2.32 us
+     - 2.91 us
+     - 3.82 us
+     - 2.33 us
    * - First READY after the supply ramp with EN low
      - 10 and 500 us ramps, EN rising 40 us after the ramp, 30 mismatch
        samples, largest
      - at most 5 us
-     - 3.11 us
-     - 4.12 us
-     - 6.06 us, 1 of 60 runs over (2.45 us since, see the design review's AS1)
+     - 3.15 us
+     - 4.15 us
+     - 2.45 us
    * - Links released to READY
      - whole chain
      - at least 0.3 us
@@ -354,7 +355,7 @@ and EN falls during the burst.
    * - WAKE from EN's rise to READY
      - peak
      - at most 10% of VDD
-     - 2.4e-05%
+     - 2.6e-05%
      - 5.5e-05%
      - 2.1e-05%
    * - READY to WAKE
@@ -390,7 +391,7 @@ and EN falls during the burst.
    * - Off current
      - EN low, the last 100 us of 1 ms, from a transient
      - at most 1 uA at tt, 5 uA at ff_hot
-     - 0.0072 uA
+     - 0.0081 uA
      - 0.000173 uA
      - 2.26 uA
    * - Charge of one window
@@ -412,30 +413,29 @@ and EN falls during the burst.
        tone at the level of a -56 dBm carrier at EN's rise, four phases of
        the release, 30 mismatch samples, worst
      - at most 0.2
-     - 0.088
-     - 0.071
-     - 0.096
+     - 0.081
+     - 0.067
+     - 0.090
    * - Links released to READY, block testbench
      - the same samples, least
      - at least 0.3 us
-     - 0.499 us
-     - 0.597 us
-     - 0.414 us
+     - 0.494 us
+     - 0.590 us
+     - 0.411 us
 
 The average current is an upper bound: the window is counted to READY plus
 2 us, as a PMIC that reads WAKE for 2 us would leave it, and the rest of the
 period at the off current. Over 30 fixed-seed mismatch samples of the whole
 chain (``make enable-mismatch``, recorded in ``doc/enable_mismatch_tt.rst``
-and ``doc/enable_mismatch_ss_cold.rst``), all 30 samples met every enable row (wake-up 2.69 to 3.10 us, WAKE before READY under 1e-4 % of VDD, DET - DREF at READY at most 0.234 of the trip, WAKE at most 0.083 us after READY) at tt and
-29 of 30 met every row (wake-up 3.47 to 4.08 us, WAKE before READY under 1e-4 % of VDD, DET - DREF at READY at most 0.261 of the trip), and sample 26 gave no wake-up figure because its operating point had fallen back to a transient that stopped mid-way through the power-up, a testbench fault fixed since (design failures, "No operating point with the latch at ss_cold"); both runs used the cells and enable testbench of commit 8bee9b6 at ss_cold.
+and ``doc/enable_mismatch_ss_cold.rst``, commit 8053523): at tt, samples 1 to 23 met every enable row (wake-up 2.68 to 3.13 us, WAKE before READY at most 2.9e-05 % of VDD, DET - DREF at READY at most 0.228 of the trip, WAKE at most 0.086 us after READY), and at ss_cold samples 2 to 23 did (wake-up 3.45 to 4.12 us, WAKE before READY at most 5.9e-05 % of VDD, DET - DREF at READY at most 0.238 of the trip, WAKE at most 0.103 us after READY). Sample 1 at ss_cold gave no wake-up figure: its operating point fell back to the transient with BGOOD low, and READY never rose (design failures, "No operating point with the latch at ss_cold, again"). Samples 24 to 30 at both corners gave no figures: signoff sim cut them off at its time-out, as the runs shared the machine with a CI run (design failures, "Mismatch runs cut off beside CI"). Both runs used commit 8053523, and the misses stay listed in ``signoff/pending``.
 
 .. image:: listen_current.png
 
 The average current against the EN period, from 100 us to 100 ms, with one
 window a period, computed by ``scripts/listen_current.py`` (``make
-listen-plot``) from the window, tail and off charges of run ``ci-5b4c5e7``.
+listen-plot``) from the window, tail and off charges of run ``ci-8053523``.
 The plot takes the rest of each period at the settled off current of the
-off-current testbench, so at a 1 ms period it reads 9.80, 8.72 and 14.03 uA
+off-current testbench, so at a 1 ms period it reads 9.81, 8.72 and 14.03 uA
 at tt, ss_cold and ff_hot, below the table's row, which takes the rest at
 the current 1 us after EN fell, where the chain has not yet reached its
 off current.
@@ -484,9 +484,9 @@ little from the off-current testbench's transient.
    * - total, operating point
      - 5.2 nA
      - 2259 nA
-   * - off-current testbench, transient (run ``ci-5b4c5e7``)
-     - 7.2 nA
-     - 2260 nA
+   * - off-current testbench, transient (run ``ci-8053523``)
+     - 8.1 nA
+     - 2261 nA
 
 Typical characteristics
 -----------------------
@@ -534,12 +534,12 @@ The untrimmed threshold is composed for each of 30 fixed-seed mismatch
 samples from the mixer gain, the detector transfer through the mismatched IF
 amplifier and the comparator trip, each with its own offsets. The mean and
 3 sigma of the samples lie inside the specification's window of -56 to -44
-dBm at every corner, closest at ss_cold (1.36 dB inside the low edge). The
-nominal threshold at tt is -50.71 dBm. The composition now interpolates the
-detector transfer on log-log scales, where its power law is straight, and
-run ``ci-5b4c5e7`` gives nominal thresholds of -50.59, -51.37 and -47.56 dBm
-at tt, ss_cold and ff_hot, about 0.1 dB above the linear interpolation's.
-The plot shows the samples of run ``ci-ec7391a`` (``make threshold-plot``).
+dBm at every corner, closest at ss_cold (1.67 dB inside the low edge). The
+composition interpolates the detector transfer on log-log scales, where its
+power law is straight, and run ``ci-8053523`` gives nominal thresholds of
+-50.60, -51.37 and -47.56 dBm at tt, ss_cold and ff_hot, about 0.1 dB above
+the linear interpolation's. The plot shows the samples of run
+``ci-8053523`` (``make threshold-plot``).
 
 Wake pattern
 ~~~~~~~~~~~~
@@ -549,9 +549,9 @@ Wake pattern
 The whole chain, every block as transistors and the core extracted, follows
 the pattern 10110010 at 1 Mbit/s and -40 dBm against a -60 dBm residual
 carrier at typical, with no bit error. Each bit is decided 0.8 us into it.
-The plot is from one run of the commands of ``make typ RF=-40dBm`` on the
-cells of ec7391a (``make typ-doc`` copies it here), and the same testbench
-gives no bit error in run ``ci-ec7391a``.
+The plot is from ``make typ RF=-40dBm`` in a clean clone of commit 8053523
+(run ``typ-8053523``, copied here as ``make typ-doc`` does), and the same
+testbench gives no bit error in run ``ci-8053523``.
 
 Layout
 ~~~~~~
@@ -559,7 +559,7 @@ Layout
 .. image:: aldwake_mixer_core_layout.png
 
 The mixer core as drawn by ``layout/aldwake_mixer_core.tcl``, 9881 um2 in
-area. In run ``ci-ec7391a`` its own configuration (``signoff/aldwake_core.toml``)
+area. In run ``ci-8053523`` its own configuration (``signoff/aldwake_core.toml``)
 ended SIGNOFF PASS, with zero DRC errors, an LVS match, and the core's IIP3
 on the extracted netlist at the three corners.
 
@@ -610,14 +610,12 @@ TESTEN timing                                constrained to change 20 ns after a
 
 The logic is synthesisable SystemVerilog (``rtl/aldwake_testmode.sv``) and is
 placed and routed by the stock OpenROAD flow on sky130hd (``make
-testmode``). In run ``ci-ec7391a`` the routed block has a worst setup slack of
-75.58 ns and a worst hold slack of 0.20 ns over the slow (ss, -40 C, 1.60 V)
+testmode``). In run ``ci-8053523`` the routed block has a worst setup slack of
+75.99 ns and a worst hold slack of 0.21 ns over the slow (ss, -40 C, 1.60 V)
 and fast (ff, -40 C, 1.95 V) libraries with a 5% derate, and no routing,
-antenna or DRC violation. With the READY input, ``make testmode`` on the
-final logic gives 75.99 ns and 0.21 ns, with no violation and every case as
-expected (a run in the working tree, not kept). The clock-to-output times in
-the table come from one ``report_checks`` run by hand on the block of run
-``ci-ec7391a``, not from CI. The
+antenna or DRC violation. The clock-to-output times in the table come from
+one ``report_checks`` run by hand on the block of run ``ci-ec7391a``, before
+the READY input, not from CI, and were not run again. The
 self-checking testbench (``benches/testmode/testmode_tb.sv``) drives the
 logic with the model as the chain and checks the exact count for a clean
 pattern and one with dropped bits, a WAKE high at the opening, TESTEN
@@ -680,15 +678,15 @@ WAKEUP_NS               EN's rise to READY on the bias cell alone, after 2 us wi
 
 The same bench compares the model with transistor simulations at the same
 corner. The fit and the comparison are from the model bench of run
-``ci-5b4c5e7``. Only the conversion gain is held to a limit (within 1 dB at tt).
+``ci-8053523``. Only the conversion gain is held to a limit (within 1 dB at tt).
 
 =====================  ===========  ===========  ===========  ==============================================
 figure at tt           model        transistors  difference   transistor testbench
 =====================  ===========  ===========  ===========  ==============================================
 conversion gain        10.31 dB     10.30 dB     +0.02 dB     ``conv_gain.sp``
-IIP3 at -20 dBm        12.63 dBm    16.28 dBm    -3.66 dB     ``iip3.sp``
-wake threshold         -50.48 dBm   -50.59 dBm   +0.12 dB     threshold composition, nominal sample
-wake latency           0.0710 us    0.0713 us    -0.0003 us   ``model/latency.sp`` (the wake stimulus, 0.9 us)
+IIP3 at -20 dBm        12.63 dBm    16.29 dBm    -3.66 dB     ``iip3.sp``
+wake threshold         -50.48 dBm   -50.60 dBm   +0.12 dB     threshold composition, nominal sample
+wake latency           0.0710 us    0.0712 us    -0.0002 us   ``model/latency.sp`` (the wake stimulus, 0.9 us)
 wake-up time T_WU      2.90 us      2.92 us      -0.02 us     ``enable.sp`` (whole chain, LO starting at EN)
 =====================  ===========  ===========  ===========  ==============================================
 

@@ -128,7 +128,7 @@ specification's limits, and runs in ``make test`` at the corners it lists.
        isolated ones. An assertion counts only once the synchronised WAKE
        has been seen low inside the window.
      - ``testmode_bench`` (Icarus, with the model as the chain, run
-       ``ci-ec7391a``). A WAKE high
+       ``ci-8053523``). A WAKE high
        when TESTEN rises is not counted (10 of 10 later ones). A dropped
        bit at the end of a run of ones leaves the count unchanged, the
        documented blind spot. A drop inside a run does not, because WAKE
@@ -320,7 +320,7 @@ selectivity, layout and trim); DC3 is fixed by the duty-cycled mode.
        switch is in either, and both voltages rest on their capacitors while
        EN is low, because with VLOB at VSS nothing discharges them.
      - ``iip3_aux_improvement`` on the extracted core at tt, 6.05 dB in
-       run ``ci-5b4c5e7``, still met; ``iip3_aux_mismatch`` stays out of reach
+       run ``ci-8053523``, still met; ``iip3_aux_mismatch`` stays out of reach
        and listed in ``signoff/pending``.
    * - DC2
      - The degeneration string is mirrored, not interleaved, so a linear
@@ -338,11 +338,12 @@ selectivity, layout and trim); DC3 is fixed by the duty-cycled mode.
        link is held at its bias by a pfet switch against a stiff reference,
        and WAKE is released 0.3 us or more after the links. Fixed.
      - ``make enable-mismatch`` at tt and ss_cold, 30 samples of the whole
-       chain each with the LO starting at EN under a -60 dBm carrier:
-       all 30 samples met every enable row (wake-up 2.69 to 3.10 us, WAKE before READY under 1e-4 % of VDD, DET - DREF at READY at most 0.234 of the trip, WAKE at most 0.083 us after READY) at tt and 29 of 30 met every row (wake-up 3.47 to 4.08 us, WAKE before READY under 1e-4 % of VDD, DET - DREF at READY at most 0.261 of the trip), and sample 26 gave no wake-up figure because its operating point had fallen back to a transient that stopped mid-way through the power-up, a testbench fault fixed since (design failures, "No operating point with the latch at ss_cold"); both runs used the cells and enable testbench of commit 8bee9b6 at ss_cold
+       chain each with the LO starting at EN under a -60 dBm carrier, on
+       commit 8053523: at tt, samples 1 to 23 met every enable row (wake-up 2.68 to 3.13 us, WAKE before READY at most 2.9e-05 % of VDD, DET - DREF at READY at most 0.228 of the trip, WAKE at most 0.086 us after READY), and at ss_cold samples 2 to 23 did (wake-up 3.45 to 4.12 us, WAKE before READY at most 5.9e-05 % of VDD, DET - DREF at READY at most 0.238 of the trip, WAKE at most 0.103 us after READY). Sample 1 at ss_cold gave no wake-up figure: its operating point fell back to the transient with BGOOD low, and READY never rose (design failures, "No operating point with the latch at ss_cold, again"). Samples 24 to 30 at both corners gave no figures: signoff sim cut them off at its time-out, as the runs shared the machine with a CI run (design failures, "Mismatch runs cut off beside CI"). Both runs used commit 8053523, and the misses stay listed in ``signoff/pending``.
        (``doc/enable_mismatch_tt.rst``, ``doc/enable_mismatch_ss_cold.rst``).
        In CI, ``wake_low_at_enable`` (nominal, every corner, WAKE peak at
-       most 5e-05 % of VDD) and ``enable_step_mismatch``.
+       most 5.5e-05 % of VDD in run ``ci-8053523``) and
+       ``enable_step_mismatch``.
    * - DC4
      - A single -40 dBm carrier at 935 or 965 MHz raises WAKE at tt.
      - serious
@@ -374,7 +375,8 @@ mode; PR5 belongs to the IF band-pass, which is later work.
        supply's headroom check; READY is BGOOD, the headroom check and the
        wake-up delay together. Fixed.
      - ``wakeup_time`` (2.92, 3.81, 2.31 us at tt, ss_cold and ff_hot) and
-       ``wake_after_ready`` (0.076, 0.088, 0.076 us) on the enable testbench,
+       ``wake_after_ready`` (0.076, 0.088, 0.076 us) on the enable testbench
+       in run ``ci-8053523``,
        and ``startup_with_enable_low``, with EN rising only after BGOOD.
    * - PR2
      - The average-current goal failed by arithmetic: 2.07 mA for 5 us every
@@ -382,7 +384,7 @@ mode; PR5 belongs to the IF band-pass, which is later work.
      - serious
      - The budget is the charge of one EN window over a 1 ms period plus
        the off current over the rest. Fixed.
-     - ``listen_current``: 15.4 uA at tt, an upper bound (the window
+     - ``listen_current``: 15.4 uA at tt in run ``ci-8053523``, an upper bound (the window
        counts EN's rise to READY plus 2 us and 1 us after EN falls).
    * - PR3
      - Thirty whole-chain samples of the EN rise at three corners would
@@ -393,16 +395,17 @@ mode; PR5 belongs to the IF band-pass, which is later work.
        driven by twice the largest LO-start step, and the whole-chain
        samples are the recorded ``make enable-mismatch``. Fixed.
      - ``enable_step_mismatch`` (30 samples, every corner, worst
-       0.096 of the trip against 0.2), and the recorded runs of
-       DC3.
+       0.090 of the trip against 0.2 in run ``ci-8053523``), and the
+       recorded runs of DC3.
    * - PR4
      - The start-up pull-up XMS1 alone drew about 1 uA, the whole
        off-current budget.
      - moderate
      - XMS1 is cut at its source while the bias is off, and every path
        left on is listed in the datasheet's off-current budget. Fixed.
-     - ``off_current`` (7.2 nA at tt, 0.173 nA at ss_cold) and
-       ``off_current_hot`` (2.26 uA at ff_hot), from a 1 ms transient
+     - ``off_current`` (8.1 nA at tt, 0.173 nA at ss_cold) and
+       ``off_current_hot`` (2.26 uA at ff_hot) in run ``ci-8053523``, from a
+       1 ms transient
        with EN low.
    * - PR5
      - A band-pass low edge in the first IF link would cost about 1 dB of
@@ -411,7 +414,7 @@ mode; PR5 belongs to the IF band-pass, which is later work.
      - Planned for later work with the band-pass: both edges after the
        first stage. Not built yet.
      - Not run yet; ``conversion_gain`` at ff_hot stays the guard
-       (8.67 dB in run ``ci-5b4c5e7``).
+       (8.67 dB in run ``ci-8053523``).
    * - PR6
      - VIFCM's divider can't hold six links quickly: about 1.35 us of time
        constant, still 40 mV off at 3 us.
@@ -455,10 +458,9 @@ second drawing of the core) and say so.
        window (design failures, "BGOOD falling in the first EN window").
      - ``startup_with_enable_low``, ``wake_low_with_enable_low`` and
        ``bgood_with_enable_low``: 30 samples at every corner, at the 10 us
-       and 500 us ramps with EN low: READY at most 3.11 and 4.12 us after
-       the first EN window at tt and ss_cold in run ``ci-5b4c5e7``, and
-       6.06 us on one of 60 runs at ff_hot (sample 30 of the 500 us ramp,
-       where BGOOD fell in the first window). ``slow_ramp_wake`` and
+       and 500 us ramps with EN low: READY at most 3.15, 4.15 and 2.45 us
+       after the first EN window at tt, ss_cold and ff_hot in run
+       ``ci-8053523``, all 180 runs met. ``slow_ramp_wake`` and
        ``bgood_supply_level`` keep the 500 us ramp with EN tied high.
    * - AS2
      - A delay made from I_REF alone would give about 6.7 us at ss_cold
@@ -469,7 +471,7 @@ second drawing of the core) and say so.
        margin. Fixed.
      - ``wakeup_time`` at every corner (2.92, 3.81, 2.31 us), and
        ``bias_settled_at_ready`` at ff_hot, where T_WU is shortest
-       (0.26 %).
+       (0.26 %), in run ``ci-8053523``.
    * - AS3
      - A second-order high side would let a 935 MHz blocker wake the chain
        at ff_hot.
@@ -487,7 +489,7 @@ second drawing of the core) and say so.
      - ``enable_step_mismatch``, ``wake_low_enable_step_mismatch`` and
        ``ready_after_release_mismatch`` (a 10 MHz tone at the level of a
        -56 dBm carrier at four phases of the release, 30 samples, every
-       corner; least gap 0.414 us), ``ready_after_release`` on
+       corner; least gap 0.411 us in run ``ci-8053523``), ``ready_after_release`` on
        the whole chain, and the planted fault ``ready_with_release``,
        which ``ready_after_release_block`` (the same testbench with
        nominal devices, every corner) must catch.
@@ -502,9 +504,19 @@ second drawing of the core) and say so.
      - moderate
      - A budget for each new testbench: the enable testbench at most 15
        CPU-minutes a corner, the block mismatch testbench at most 20 for its
-       30 samples. Fixed.
-     - Run ``ci-5b4c5e7``: the enable testbench took 22.6 run-minutes for its three corners (7.5 a corner against 15) and the enable-step testbench 26.6 for its 93 runs at three corners (8.9 a corner's 30 samples against 20); the start-up testbench with EN low took 19.9 and the off-current testbench 3.3; the whole of ``.ci/run`` took
-       72 minutes for the main configuration's specification check alone (4309 s), and the run was stopped after 82 minutes during the planted faults, over the 45-minute budget: the always-on whole-chain testbenches ran about twice as long as in run ci-ec7391a (threshold 147.5 against 61 run-minutes, IIP3 124 against 75, auxiliary pair 95 against 43), which is not explained yet on 8 cores.
+       30 samples. The testbenches keep to their budgets; CI as a whole does
+       not keep to its 45 minutes, which stays open in ``signoff/pending``.
+     - Run ``ci-8053523``: the enable testbench took 22.8 run-minutes for
+       its three corners (7.6 a corner against 15) and the enable-step
+       testbench 25.9 for its 93 runs (8.6 a corner's 31 runs against 20);
+       the start-up testbench with EN low took 34.0 and the off-current
+       testbench 3.7. The whole of ``.ci/run`` took 89 min 43 s on 8 cores
+       (specification check 4747 s, planted faults 600 s), over its 45
+       minutes: the always-on whole-chain testbenches take about twice their
+       time before the mode, because each deck's devices went from 74 to 161
+       transistors at the same time points and iterations (measured on the
+       conversion-gain testbench, scratch runs, not kept). Listed as
+       ``ci_time`` in ``signoff/pending``.
    * - AS7
      - Shared diffusion can't leave DP with no wire; a short strap remains.
      - moderate

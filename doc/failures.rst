@@ -535,6 +535,35 @@ READY before the release read as a missing edge
    fails the READY-after-release row (``signoff sim`` of the patched copy
    at tt, not kept).
 
+No operating point with the latch at ss_cold, again
+   Not mended. In ``make enable-mismatch CORNER=ss_cold`` on commit 8053523
+   sample 1 failed Newton at both of its operating points, with gmin and
+   source stepping, and the transient fallback stopped with BGOOD low and
+   the 10 us delay still charging (DLY at 0.41 V), as sample 26 did before
+   the fuller guess. READY never rose in the 8 us record, and with BGOOD low
+   the bias stayed on after EN fell (12.7 uA of I_REF). The guess of the
+   settled power-on state and the iteration limit of 500 do not reach this
+   sample. The sign-off's enable rows run the nominal chain, whose operating
+   points solved at every corner in run ``ci-8053523``; the sample stays a
+   listed miss of the record and of ``signoff/pending``.
+
+Mismatch runs cut off beside CI
+   ``make enable-mismatch`` at tt and ss_cold ran beside a CI run on the
+   same 8 cores. The kernel schedules each session as one group with an
+   equal share, whatever its nice value, so in that CI run
+   (``ci-8053523-first``, stopped during the planted faults) the pattern
+   and auxiliary-pair testbenches at tt passed signoff's 30-minute
+   time-out. Once the mismatch runs' groups were given the lowest weight,
+   their samples 24 to 30 at both corners passed signoff sim's own
+   time-out in turn, and the records list them with no figures. Fix: the
+   CI run was started again (``ci-8053523``). Beside it the 14 cut decks
+   were run again by hand at the lowest weight, but without the
+   ``.spiceinit`` that signoff writes for each run (no compatibility mode,
+   so every operating point fell back to the transient), so they were
+   stopped and not used. The 7 samples at each corner stay unrun and
+   listed in ``signoff/pending``; nothing should run beside CI or beside
+   a mismatch run.
+
 Testbenches
 -----------
 

@@ -31,50 +31,45 @@ agree; WAKE is valid while READY is high. Tie EN high for the always-on mode.
 The mixer core is drawn (`layout/aldwake_mixer_core.tcl`), and every row whose
 testbench instantiates it simulates its extracted netlist, with the units of each
 transistor merged (`make netlist`). The other blocks are schematics with
-estimated wire loads. The rows down to the test logic's are from `.ci/run`
-(`make test`) in a clean clone of commit ec7391a with an empty HOME (run
-``ci-ec7391a``, 37 min 34 s on 8 cores), before the duty-cycled mode, where
-`signoff run signoff/aldwake_core.toml` ended SIGNOFF PASS and `signoff run
-signoff/aldwake.toml` SIGNOFF OPEN, with every planted fault caught and only
-the row marked out of reach unmet. The duty-cycled mode's rows below them are
-from `.ci/run` in a clean clone of commit 5b4c5e7 (run ``ci-5b4c5e7``), which
-did not pass: its specification check failed on two rows (a threshold sample
-whose operating point fell back to ngspice's transient, mended since, and the
-first wake-up of one ff_hot sample, footnote 5), took 72 minutes, and was
-stopped during the planted faults after 82 minutes. CI has not yet passed
-with the duty-cycled mode. The corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 105 C, low R and C). The
-datasheet (`doc/datasheet.rst`) gives every row at each corner, with its
-curves.
+estimated wire loads. Every figure below, unless a footnote names another run,
+is from `.ci/run` (`make test`) in a
+clean clone of commit 8053523 with an empty HOME (run ``ci-8053523``, 89 min 43 s
+on 8 cores), where `signoff run signoff/aldwake_core.toml` ended SIGNOFF PASS
+and `signoff run signoff/aldwake.toml` SIGNOFF OPEN, with every planted fault
+caught and only the row marked out of reach unmet. CI took longer than the 45
+minutes it is allowed, which stays listed in `signoff/pending` (footnote 6).
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C)
+and ff_hot (ff, 1.98 V, 105 C, low R and C). The datasheet
+(`doc/datasheet.rst`) gives every row at each corner, with its curves.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | status |
 |---|---|---|---|---|---|---|
 | conversion gain | at least 8 dB | 10.30 dB | 10.96 dB | 8.67 dB | extracted core | met |
-| IIP3 | at least 0 dBm | 16.28 dBm | 11.93 dBm | 15.70 dBm | extracted core | met |
-| IIP3, stretch | at least 6 dBm | 16.28 dBm | 11.93 dBm | 15.70 dBm | extracted core | met |
-| IIP3 over 15 mismatch samples | at least 0 dBm | 13.13 to 17.57 dBm | 10.02 to 12.60 dBm | | extracted core | met |
+| IIP3 | at least 0 dBm | 16.29 dBm | 11.90 dBm | 15.72 dBm | extracted core | met |
+| IIP3, stretch | at least 6 dBm | 16.29 dBm | 11.90 dBm | 15.72 dBm | extracted core | met |
+| IIP3 over 15 mismatch samples | at least 0 dBm | 14.90 to 18.14 dBm | 10.85 to 13.25 dBm | | extracted core | met |
 | IIP3 improvement by the auxiliary pair | at least 6 dB at tt, schematic | 6.05 dB extracted, 7.45 dB schematic (1) | | | both | met |
-| the same over 15 mismatch samples | at least 6 dB | 4.55 to 8.10 dB (9 below) | | | extracted core | out of reach (3) |
+| the same over 15 mismatch samples | at least 6 dB | 3.84 to 7.81 dB (11 below) | | | extracted core | out of reach (3) |
 | DSB noise figure estimate, stretch | at most 20 dB | 22.2 dB | 21.2 dB | 23.6 dB | extracted core (2) | missed |
-| wake latency at -40 dBm | at most 0.5 us | 0.071 us | 0.082 us | 0.071 us | extracted core | met |
-| WAKE peak in -60 dBm | at most 10% of VDD | 4e-8 % | 4e-8 % | 2e-7 % | extracted core | met |
+| wake latency at -40 dBm | at most 0.5 us | 0.071 us | 0.083 us | 0.072 us | extracted core | met |
+| WAKE peak in -60 dBm | at most 10% of VDD | 9e-7 % | 4e-8 % | 2e-7 % | extracted core | met |
 | bit errors after the step, and in the 8-bit pattern | 0 | 0 | 0 | 0 | extracted core | met |
-| composed threshold, mean and 3 sigma of 30 samples | -56 to -44 dBm | -53.0 to -48.7 dBm | -54.6 to -48.7 dBm | -49.0 to -46.6 dBm | extracted core | met |
+| composed threshold, mean and 3 sigma of 30 samples | -56 to -44 dBm | -52.6 to -48.3 dBm | -54.3 to -47.6 dBm | -48.9 to -46.1 dBm | extracted core | met |
 | supply current | at most 2.8 mA at tt | 2.07 mA | | | extracted core | met |
-| mixer headroom, least V_DS - V_DSAT | at least 50 mV | 117 mV | 73 mV | 98 mV | extracted core | met |
+| mixer headroom, least V_DS - V_DSAT | at least 50 mV | 117 mV | 71 mV | 98 mV | extracted core | met |
 | model conversion gain less the transistors' | within 1 dB at tt | +0.02 dB | | | model and extracted core | met |
 | test logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus | met |
-| test logic worst setup and hold slack, slow and fast corners | at least 0 ns | 75.58 ns, 0.20 ns | | | routed on sky130hd | met |
+| test logic worst setup and hold slack, slow and fast corners | at least 0 ns | 75.99 ns, 0.21 ns | | | routed on sky130hd | met |
 | test logic routing, antenna and DRC violations | 0 | 0 | | | routed on sky130hd | met |
 | wake-up time, EN's rise to READY (4) | at most 5 us | 2.92 us | 3.81 us | 2.31 us | extracted core | met |
 | READY after the links' release | at least 0.3 us | 0.53 us | 0.64 us | 0.43 us | extracted core | met |
-| WAKE peak from EN's rise to READY | at most 10% of VDD | 2e-05 % | 5e-05 % | 2e-05 % | extracted core | met |
+| WAKE peak from EN's rise to READY | at most 10% of VDD | 3e-05 % | 5e-05 % | 2e-05 % | extracted core | met |
 | WAKE after a -40 dBm burst starting at READY | at most 0.5 us | 0.076 us | 0.088 us | 0.076 us | extracted core | met |
 | WAKE low after EN falls | at most 100 ns | 4.2 ns | 5.5 ns | 3.6 ns | extracted core | met |
-| off current, EN low | at most 1 uA at tt, 5 uA at ff_hot | 7.2 nA | 0.173 nA | 2.26 uA | extracted core | met |
+| off current, EN low | at most 1 uA at tt, 5 uA at ff_hot | 8.1 nA | 0.17 nA | 2.26 uA | extracted core | met |
 | average current, one window every 1 ms | at most 20 uA at tt | 15.4 uA | | | extracted core | met |
-| DET - DREF at READY from an LO-start step, 30 samples | at most 0.2 of the trip | 0.088 | 0.071 | 0.096 | schematic blocks | met |
-| first READY after a supply ramp with EN low, 30 samples | at most 5 us | 3.11 us | 4.12 us | 6.06 us (1 of 60 runs over) | extracted core | missed, met since (5) |
+| DET - DREF at READY from an LO-start step, 30 samples | at most 0.2 of the trip | 0.081 | 0.067 | 0.090 | schematic blocks | met |
+| first READY after a supply ramp with EN low, 30 samples (5) | at most 5 us | 3.15 us | 4.15 us | 2.45 us | extracted core | met |
 
 (1) signoff holds the row on the extracted core, where it is met by 0.05 dB.
 The schematic figure is from `signoff sim signoff/aldwake.toml iip3_aux
@@ -84,23 +79,39 @@ mismatch samples give 5.52 to 9.07 dB. The quad's source nodes carry about
 (2) An estimate from .noise with the quad in each static state, with the
 transfer taken at 915 MHz and the transconductor's flicker terms dropped.
 (3) Three recorded attempts (`doc/attempts/`) show the row out of reach, so it
-carries out_of_reach and stays listed in `signoff/pending` with its best figure.
+carries out_of_reach and stays listed in `signoff/pending` with its best
+figure (4.55 to 8.10 dB on the cells before the duty-cycled mode). The bias
+cell's new devices move every later mismatch draw, so the same seeds now
+give other samples.
 (4) The duty-cycled mode's rows are the project's own (`signoff/aldwake.toml`),
 with every figure of the mode in the datasheet's section on duty-cycled
-listening. Over 30 mismatch samples of the whole chain (`make
-enable-mismatch`), all 30 samples met every enable row (wake-up 2.69 to 3.10 us, WAKE before READY under 1e-4 % of VDD, DET - DREF at READY at most 0.234 of the trip, WAKE at most 0.083 us after READY) at tt and 29 of 30 met every row (wake-up 3.47 to 4.08 us, WAKE before READY under 1e-4 % of VDD, DET - DREF at READY at most 0.261 of the trip), and sample 26 gave no wake-up figure because its operating point had fallen back to a transient that stopped mid-way through the power-up, a testbench fault fixed since (design failures, "No operating point with the latch at ss_cold"); both runs used the cells and enable testbench of commit 8bee9b6 at ss_cold.
-(5) On one of 60 runs at ff_hot in run ``ci-5b4c5e7`` (sample 30 of the
-500 us ramp with EN low), BGOOD fell 1.8 us into the first EN window and
-READY came 6.06 us after EN, and in run ``ci-7d10afc`` sample 21 of the same
-ramp at ss_cold found no READY at all. The cause was numerical: the
+listening. At tt, samples 1 to 23 met every enable row (wake-up 2.68 to 3.13 us, WAKE before READY at most 2.9e-05 % of VDD, DET - DREF at READY at most 0.228 of the trip, WAKE at most 0.086 us after READY), and at ss_cold samples 2 to 23 did (wake-up 3.45 to 4.12 us, WAKE before READY at most 5.9e-05 % of VDD, DET - DREF at READY at most 0.238 of the trip, WAKE at most 0.103 us after READY). Sample 1 at ss_cold gave no wake-up figure: its operating point fell back to the transient with BGOOD low, and READY never rose (design failures, "No operating point with the latch at ss_cold, again"). Samples 24 to 30 at both corners gave no figures: signoff sim cut them off at its time-out, as the runs shared the machine with a CI run (design failures, "Mismatch runs cut off beside CI"). Both runs used commit 8053523, and the misses stay listed in `signoff/pending`. The records are `doc/enable_mismatch_tt.rst` and `doc/enable_mismatch_ss_cold.rst`.
+(5) In runs ``ci-5b4c5e7`` and ``ci-7d10afc`` one of the 180 runs of this
+testbench missed (READY 6.06 us after EN on an ff_hot sample, and no READY on
+an ss_cold sample, both on the 500 us ramp). The cause was numerical: the
 testbench's 100 ns largest step on the 500 us ramp let the wake-up delay's
 edge and the BGOOD latch move within one step, and Newton settled the latch
-on its cleared side. The testbench now puts a time point every 20 ns
-through the first EN window (commit 04b8be3); `signoff sim
-signoff/aldwake.toml startup_enable_low --corner tt,ss_cold,ff_hot --at
-ramp_us=10,500 --samples 30` on that commit (run ``sel_all``) met every row
-of the testbench on all 180 runs, with READY at most 4.15 us after EN
-(design failures, "BGOOD falling in the first EN window").
+on its cleared side. The testbench now puts a time point every 20 ns through
+the first EN window (commit 04b8be3), and all 180 runs meet the row (design
+failures, "BGOOD falling in the first EN window").
+(6) CI took 89 min 43 s in run ``ci-8053523`` (specification check 4747 s,
+planted faults 600 s), against the 45 minutes allowed on 8 cores, with only
+14 single-thread decks of the lowest scheduling weight beside it (design
+failures, "Mismatch runs cut off beside CI"). The specification check ran
+631 run-minutes of testbenches, about 8 at a time. The cause was measured:
+the first 200 ns of the conversion-gain testbench at tt take the same 22630
+time points and 53709 Newton iterations on the cells before the duty-cycled
+mode (commit 672de13) as on today's, but 2.3 times the device-load time
+(14.9 against 6.6 s), because the bias cell's mode logic and the IF
+amplifier's link switches take that testbench from 74 to 161 transistors,
+each evaluated at every iteration (scratch runs, not kept). The whole-chain
+testbenches of the always-on rows grew about so (threshold 154, IIP3 141
+and auxiliary pair 108 run-minutes, against 61, 75 and 43 in run
+``ci-ec7391a``), and the mode's own testbenches add 86 run-minutes. Fewer
+samples or a coarser time step would ease a gate, and ngspice's device
+bypass would move the IIP3 figures that sit at the edge of transient
+accuracy, so none is done. The time stays listed in `signoff/pending` until
+the mode logic is made smaller or the testbenches cheaper.
 
 The start-up, slow-ramp, loop-stability, common-mode step, supply-step,
 strong-burst and mismatch rows are printed by the same run, and what it
@@ -143,7 +154,9 @@ runs the quiet whole chain over mismatch samples (recorded in
 `make enable-mismatch CORNER=tt` runs the EN window (EN rising under a -60
 dBm carrier with the LO starting at EN, and a burst at READY) over 30
 fixed-seed mismatch samples of the whole chain at one corner, and records
-every sample in `doc/enable_mismatch_tt.rst`, misses included. `make
+every sample in `doc/enable_mismatch_tt.rst`, misses included; pass `JOBS=N`,
+as the default of 2 takes about two hours a corner, and run nothing else
+beside it (design failures, "Mismatch runs cut off beside CI"). `make
 listen-plot LISTEN_RUN=build/signoff/aldwake LISTEN_NAME=NAME` plots the
 average current against the EN period from a sign-off run's charges into
 `doc/listen_current.png`.
