@@ -430,9 +430,10 @@ Second review of the plan after the specification
 -------------------------------------------------
 
 Read against the landed cells and the start-up logs of a full run, and
-worked by arithmetic. AS1, AS2, AS4 and AS6 are fixed in the duty-cycled
-mode; AS3, AS5 and AS7 belong to later work (selectivity, the trim and the
-second drawing of the core) and say so.
+worked by arithmetic. AS1, AS2 and AS4 are fixed in the duty-cycled mode;
+AS6's testbench budgets are kept, but CI as a whole is over its 45 minutes
+and stays open; AS3, AS5 and AS7 belong to later work (selectivity, the trim
+and the second drawing of the core) and say so.
 
 .. list-table::
    :header-rows: 1
