@@ -339,7 +339,12 @@ selectivity, layout and trim); DC3 is fixed by the duty-cycled mode.
        and WAKE is released 0.3 us or more after the links. Fixed.
      - ``make enable-mismatch`` at tt and ss_cold, 30 samples of the whole
        chain each with the LO starting at EN under a -60 dBm carrier, on
-       commit 8053523: at tt, samples 1 to 23 met every enable row (wake-up 2.68 to 3.13 us, WAKE before READY at most 2.9e-05 % of VDD, DET - DREF at READY at most 0.228 of the trip, WAKE at most 0.086 us after READY), and at ss_cold samples 2 to 23 did (wake-up 3.45 to 4.12 us, WAKE before READY at most 5.9e-05 % of VDD, DET - DREF at READY at most 0.238 of the trip, WAKE at most 0.103 us after READY). Sample 1 at ss_cold gave no wake-up figure: its operating point fell back to the transient with BGOOD low, and READY never rose (design failures, "No operating point with the latch at ss_cold, again"). Samples 24 to 30 at both corners gave no figures: signoff sim cut them off at its time-out, as the runs shared the machine with a CI run (design failures, "Mismatch runs cut off beside CI"). Both runs used commit 8053523, and the misses stay listed in ``signoff/pending``.
+       commit 8053523: every enable row met on samples 1 to 23 at tt and 2
+       to 23 at ss_cold; sample 1 at ss_cold missed (design failures, "No
+       operating point with the latch at ss_cold, again") and samples 24 to
+       30 at both corners gave no figures (design failures, "Mismatch runs
+       cut off beside CI"); ranges in the datasheet's section on duty-cycled
+       listening, misses listed in ``signoff/pending``
        (``doc/enable_mismatch_tt.rst``, ``doc/enable_mismatch_ss_cold.rst``).
        In CI, ``wake_low_at_enable`` (nominal, every corner, WAKE peak at
        most 5.5e-05 % of VDD in run ``ci-8053523``) and
@@ -513,11 +518,20 @@ and the second drawing of the core) and say so.
        the start-up testbench with EN low took 34.0 and the off-current
        testbench 3.7. The whole of ``.ci/run`` took 89 min 43 s on 8 cores
        (specification check 4747 s, planted faults 600 s), over its 45
-       minutes: the always-on whole-chain testbenches take about twice their
-       time before the mode, because each deck's devices went from 74 to 161
-       transistors at the same time points and iterations (measured on the
-       conversion-gain testbench, scratch runs, not kept). Listed as
-       ``ci_time`` in ``signoff/pending``.
+       minutes, with 631 run-minutes in the specification check and 14
+       single-thread decks of the lowest scheduling weight beside it (design
+       failures, "Mismatch runs cut off beside CI"). Measured
+       cause: the first 200 ns of the conversion-gain testbench at tt take
+       the same 22630 time points and 53709 Newton iterations on the cells
+       before the mode (commit 672de13) as on today's, but 2.3 times the
+       device-load time (14.9 against 6.6 s), as the bias cell's mode logic
+       and the IF amplifier's link switches take it from 74 to 161
+       transistors (scratch runs, not kept). The always-on whole-chain
+       testbenches grew about so (threshold 154, IIP3 141 and auxiliary pair
+       108 run-minutes, against 61, 75 and 43 in run ``ci-ec7391a``). Fewer
+       samples or a coarser step would ease a gate, and ngspice's device
+       bypass would move the IIP3 figures at the edge of transient accuracy,
+       so none is done. Listed as ``ci_time`` in ``signoff/pending``.
    * - AS7
      - Shared diffusion can't leave DP with no wire; a short strap remains.
      - moderate

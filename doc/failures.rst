@@ -552,9 +552,9 @@ Mismatch runs cut off beside CI
    same 8 cores. The kernel schedules each session as one group with an
    equal share, whatever its nice value, so in that CI run
    (``ci-8053523-first``, stopped during the planted faults) the pattern
-   and auxiliary-pair testbenches at tt passed signoff's 30-minute
+   and auxiliary-pair testbenches at tt ran past signoff's 30-minute
    time-out. Once the mismatch runs' groups were given the lowest weight,
-   their samples 24 to 30 at both corners passed signoff sim's own
+   their samples 24 to 30 at both corners ran past signoff sim's own
    time-out in turn, and the records list them with no figures. Fix: the
    CI run was started again (``ci-8053523``). Beside it the 14 cut decks
    were run again by hand at the lowest weight, but without the

@@ -85,7 +85,13 @@ cell's new devices move every later mismatch draw, so the same seeds now
 give other samples.
 (4) The duty-cycled mode's rows are the project's own (`signoff/aldwake.toml`),
 with every figure of the mode in the datasheet's section on duty-cycled
-listening. At tt, samples 1 to 23 met every enable row (wake-up 2.68 to 3.13 us, WAKE before READY at most 2.9e-05 % of VDD, DET - DREF at READY at most 0.228 of the trip, WAKE at most 0.086 us after READY), and at ss_cold samples 2 to 23 did (wake-up 3.45 to 4.12 us, WAKE before READY at most 5.9e-05 % of VDD, DET - DREF at READY at most 0.238 of the trip, WAKE at most 0.103 us after READY). Sample 1 at ss_cold gave no wake-up figure: its operating point fell back to the transient with BGOOD low, and READY never rose (design failures, "No operating point with the latch at ss_cold, again"). Samples 24 to 30 at both corners gave no figures: signoff sim cut them off at its time-out, as the runs shared the machine with a CI run (design failures, "Mismatch runs cut off beside CI"). Both runs used commit 8053523, and the misses stay listed in `signoff/pending`. The records are `doc/enable_mismatch_tt.rst` and `doc/enable_mismatch_ss_cold.rst`.
+listening. `make enable-mismatch` on commit 8053523 (30 fixed-seed samples of
+the whole chain at tt and at ss_cold, recorded in `doc/enable_mismatch_tt.rst`
+and `doc/enable_mismatch_ss_cold.rst`) met every enable row on samples 1 to
+23 at tt and 2 to 23 at ss_cold. Sample 1 at ss_cold missed, and samples 24
+to 30 at both corners were cut off by signoff sim's time-out and gave no
+figures; the datasheet's section gives the ranges and causes, and the misses
+stay listed in `signoff/pending`.
 (5) In runs ``ci-5b4c5e7`` and ``ci-7d10afc`` one of the 180 runs of this
 testbench missed (READY 6.06 us after EN on an ff_hot sample, and no READY on
 an ss_cold sample, both on the 500 us ramp). The cause was numerical: the
@@ -95,23 +101,9 @@ on its cleared side. The testbench now puts a time point every 20 ns through
 the first EN window (commit 04b8be3), and all 180 runs meet the row (design
 failures, "BGOOD falling in the first EN window").
 (6) CI took 89 min 43 s in run ``ci-8053523`` (specification check 4747 s,
-planted faults 600 s), against the 45 minutes allowed on 8 cores, with only
-14 single-thread decks of the lowest scheduling weight beside it (design
-failures, "Mismatch runs cut off beside CI"). The specification check ran
-631 run-minutes of testbenches, about 8 at a time. The cause was measured:
-the first 200 ns of the conversion-gain testbench at tt take the same 22630
-time points and 53709 Newton iterations on the cells before the duty-cycled
-mode (commit 672de13) as on today's, but 2.3 times the device-load time
-(14.9 against 6.6 s), because the bias cell's mode logic and the IF
-amplifier's link switches take that testbench from 74 to 161 transistors,
-each evaluated at every iteration (scratch runs, not kept). The whole-chain
-testbenches of the always-on rows grew about so (threshold 154, IIP3 141
-and auxiliary pair 108 run-minutes, against 61, 75 and 43 in run
-``ci-ec7391a``), and the mode's own testbenches add 86 run-minutes. Fewer
-samples or a coarser time step would ease a gate, and ngspice's device
-bypass would move the IIP3 figures that sit at the edge of transient
-accuracy, so none is done. The time stays listed in `signoff/pending` until
-the mode logic is made smaller or the testbenches cheaper.
+planted faults 600 s), against the 45 minutes allowed on 8 cores. The
+measured cause, and why no testbench is cut, are in the design review's
+AS6; the item stays listed in `signoff/pending` as `ci_time`.
 
 The start-up, slow-ramp, loop-stability, common-mode step, supply-step,
 strong-burst and mismatch rows are printed by the same run, and what it
