@@ -42,6 +42,11 @@ Ctrigger raised 0 2p
 Benv env 0 V = v(carrier) + v(raised)
 
 .option interp
+* Shunt every node with 1 Tohm, so that Newton finds the settled power-on
+* state. Without it mismatch sample 1 at ss_cold failed gmin and source
+* stepping, and the transient fallback started the run with BGOOD low. A
+* node at VDD loses 1.8 pA to it, far below the chain's off current.
+.option rshunt=1e12
 .control
 save vdd en wake ready i(vdd) xtop.det xtop.dref xtop.xcomparator.refg xtop.hold_n
 save xtop.vgm xtop.vaux xtop.vlob xtop.vocm xtop.vifcm xtop.vdcm

@@ -536,16 +536,23 @@ READY before the release read as a missing edge
    at tt, not kept).
 
 No operating point with the latch at ss_cold, again
-   Not mended. In ``make enable-mismatch CORNER=ss_cold`` on commit 8053523
-   sample 1 failed Newton at both of its operating points, with gmin and
-   source stepping, and the transient fallback stopped with BGOOD low and
-   the 10 us delay still charging (DLY at 0.41 V), as sample 26 did before
-   the fuller guess. READY never rose in the 8 us record, and with BGOOD low
-   the bias stayed on after EN fell (12.7 uA of I_REF). The guess of the
-   settled power-on state and the iteration limit of 500 do not reach this
-   sample. The sign-off's enable rows run the nominal chain, whose operating
-   points solved at every corner in run ``ci-8053523``; the sample stays a
-   listed miss of the record and of ``signoff/pending``.
+   In ``make enable-mismatch CORNER=ss_cold`` on commit 8053523 sample 1
+   failed Newton at both of its operating points, with gmin and source
+   stepping, and the transient fallback stopped with BGOOD low and the
+   10 us delay still charging (DLY at 0.41 V), as sample 26 did before the
+   fuller guess. READY never rose in the 8 us record, and with BGOOD low the
+   bias stayed on after EN fell (12.7 uA of I_REF). The guess of the settled
+   power-on state and the iteration limit of 500 did not reach this sample.
+   An operating point alone of that sample's deck found the same state, and
+   with 1 Tohm from every node to ground (ngspice's rshunt) dynamic gmin
+   stepping converged to the settled power-on state (BGOOD set, DLY at
+   1.62 V, the links released; scratch runs, not kept). Fix: the enable
+   testbench sets rshunt to 1e12; a node at VDD loses 1.8 pA to it. With it
+   ``signoff sim`` at ss_cold gave sample 1 a wake-up of 3.52 us and met
+   every enable row, and the nominal figures at tt, ss_cold and ff_hot were
+   those of run ``ci-8053523`` to the printed digits (wake-up 2.92, 3.81 and
+   2.31 us; not kept). The nominal deck at tt still fails Newton and lands
+   on the settled state through the transient fallback, as before.
 
 Mismatch runs cut off beside CI
    ``make enable-mismatch`` at tt and ss_cold ran beside a CI run on the
