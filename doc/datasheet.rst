@@ -427,7 +427,7 @@ The average current is an upper bound: the window is counted to READY plus
 2 us, as a PMIC that reads WAKE for 2 us would leave it, and the rest of the
 period at the off current. Over 30 fixed-seed mismatch samples of the whole
 chain (``make enable-mismatch``, recorded in ``doc/enable_mismatch_tt.rst``
-and ``doc/enable_mismatch_ss_cold.rst``, commit 8053523): at tt, samples 1 to 23 met every enable row (wake-up 2.68 to 3.13 us, WAKE before READY at most 2.9e-05 % of VDD, DET - DREF at READY at most 0.228 of the trip, WAKE at most 0.086 us after READY), and at ss_cold samples 2 to 23 did (wake-up 3.45 to 4.12 us, WAKE before READY at most 5.9e-05 % of VDD, DET - DREF at READY at most 0.238 of the trip, WAKE at most 0.103 us after READY). Sample 1 at ss_cold gave no wake-up figure: its operating point fell back to the transient with BGOOD low, and READY never rose (design failures, "No operating point with the latch at ss_cold, again"). Samples 24 to 30 at both corners gave no figures: signoff sim cut them off at its time-out, as the runs shared the machine with a CI run (design failures, "Mismatch runs cut off beside CI"). Both runs used commit 8053523, and the misses stay listed in ``signoff/pending``.
+and ``doc/enable_mismatch_ss_cold.rst``, commit 920b4f7, run alone on the machine), every sample met every enable row at both corners: at tt wake-up 2.68 to 3.13 us, WAKE before READY at most 2.9e-05 % of VDD, DET - DREF at READY -0.013 to 0.228 of the trip, WAKE 0.064 to 0.086 us after READY, READY 0.511 to 0.543 us after the release and an average current of 14.7 to 16.0 uA; at ss_cold wake-up 3.45 to 4.12 us, WAKE before READY at most 6.6e-05 % of VDD, DET - DREF at READY -0.045 to 0.238 of the trip, WAKE 0.072 to 0.108 us after READY and READY 0.616 to 0.661 us after the release. At tt the nominal deck and samples 7, 10, 18, 19, 21 and 25 solved their operating point only through ngspice's transient fallback, and each landed on the settled power-on state (READY rose and every row was met). The earlier run on commit 8053523 lost sample 1 at ss_cold to an operating point that fell back to the transient with BGOOD low (design failures, "No operating point with the latch at ss_cold, again", mended in the testbench) and samples 24 to 30 at both corners to signoff sim's time-out beside a CI run (design failures, "Mismatch runs cut off beside CI").
 
 .. image:: listen_current.png
 

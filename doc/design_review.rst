@@ -339,12 +339,9 @@ selectivity, layout and trim); DC3 is fixed by the duty-cycled mode.
        and WAKE is released 0.3 us or more after the links. Fixed.
      - ``make enable-mismatch`` at tt and ss_cold, 30 samples of the whole
        chain each with the LO starting at EN under a -60 dBm carrier, on
-       commit 8053523: every enable row met on samples 1 to 23 at tt and 2
-       to 23 at ss_cold; sample 1 at ss_cold missed (design failures, "No
-       operating point with the latch at ss_cold, again") and samples 24 to
-       30 at both corners gave no figures (design failures, "Mismatch runs
-       cut off beside CI"); ranges in the datasheet's section on duty-cycled
-       listening, misses listed in ``signoff/pending``
+       commit 920b4f7: every enable row met on all 30 samples at both
+       corners, WAKE before READY at most 6.6e-05 % of VDD; ranges in the
+       datasheet's section on duty-cycled listening
        (``doc/enable_mismatch_tt.rst``, ``doc/enable_mismatch_ss_cold.rst``).
        In CI, ``wake_low_at_enable`` (nominal, every corner, WAKE peak at
        most 5.5e-05 % of VDD in run ``ci-8053523``) and
@@ -531,7 +528,14 @@ and the second drawing of the core) and say so.
        108 run-minutes, against 61, 75 and 43 in run ``ci-ec7391a``). Fewer
        samples or a coarser step would ease a gate, and ngspice's device
        bypass would move the IIP3 figures at the edge of transient accuracy,
-       so none is done. Listed as ``ci_time`` in ``signoff/pending``.
+       so none is done. A scratch run with the bias cell's mode logic (74
+       of its 120 transistors) replaced by its always-on levels took that
+       testbench's first 200 ns in 14.7 s against 26.5 s with today's cell,
+       side by side (not kept). Moving the logic into a block of its own,
+       which the mixer and IF block testbenches tie to those levels, would
+       so save about 40% of their ~440 run-minutes and leave CI near 65
+       minutes, still over; it is not done, as it alone would not reach 45
+       minutes. Listed as ``ci_time`` in ``signoff/pending``.
    * - AS7
      - Shared diffusion can't leave DP with no wire; a short strap remains.
      - moderate

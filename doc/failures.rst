@@ -551,8 +551,11 @@ No operating point with the latch at ss_cold, again
    ``signoff sim`` at ss_cold gave sample 1 a wake-up of 3.52 us and met
    every enable row, and the nominal figures at tt, ss_cold and ff_hot were
    those of run ``ci-8053523`` to the printed digits (wake-up 2.92, 3.81 and
-   2.31 us; not kept). The nominal deck at tt still fails Newton and lands
-   on the settled state through the transient fallback, as before.
+   2.31 us; not kept). In ``make enable-mismatch`` on commit 920b4f7 every
+   sample at ss_cold solved its operating points by Newton and met every
+   enable row. At tt the nominal deck and 6 of the 30 samples still fail
+   Newton and land on the settled state through the transient fallback
+   (READY rose and every row was met on each).
 
 Mismatch runs cut off beside CI
    ``make enable-mismatch`` at tt and ss_cold ran beside a CI run on the
@@ -567,9 +570,11 @@ Mismatch runs cut off beside CI
    were run again by hand at the lowest weight, but without the
    ``.spiceinit`` that signoff writes for each run (no compatibility mode,
    so every operating point fell back to the transient), so they were
-   stopped and not used. The 7 samples at each corner stay unrun and
-   listed in ``signoff/pending``; nothing should run beside CI or beside
-   a mismatch run.
+   stopped and not used. ``make enable-mismatch`` was then run again at tt
+   and ss_cold alone on the machine with ``JOBS=8``, on commit 920b4f7,
+   about 30 minutes a corner, and every one of the 30 samples at each
+   corner gave its figures and met every enable row. Nothing should run
+   beside CI or beside a mismatch run.
 
 Testbenches
 -----------

@@ -85,13 +85,10 @@ cell's new devices move every later mismatch draw, so the same seeds now
 give other samples.
 (4) The duty-cycled mode's rows are the project's own (`signoff/aldwake.toml`),
 with every figure of the mode in the datasheet's section on duty-cycled
-listening. `make enable-mismatch` on commit 8053523 (30 fixed-seed samples of
+listening. `make enable-mismatch` on commit 920b4f7 (30 fixed-seed samples of
 the whole chain at tt and at ss_cold, recorded in `doc/enable_mismatch_tt.rst`
-and `doc/enable_mismatch_ss_cold.rst`) met every enable row on samples 1 to
-23 at tt and 2 to 23 at ss_cold. Sample 1 at ss_cold missed, and samples 24
-to 30 at both corners were cut off by signoff sim's time-out and gave no
-figures; the datasheet's section gives the ranges and causes, and the misses
-stay listed in `signoff/pending`.
+and `doc/enable_mismatch_ss_cold.rst`) met every enable row on every sample
+at both corners; the datasheet's section gives the ranges.
 (5) In runs ``ci-5b4c5e7`` and ``ci-7d10afc`` one of the 180 runs of this
 testbench missed (READY 6.06 us after EN on an ff_hot sample, and no READY on
 an ss_cold sample, both on the 500 us ramp). The cause was numerical: the
