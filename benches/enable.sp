@@ -44,8 +44,10 @@ Benv env 0 V = v(carrier) + v(raised)
 .option interp
 * Shunt every node with 1 Tohm, so that Newton finds the settled power-on
 * state. Without it mismatch sample 1 at ss_cold failed gmin and source
-* stepping, and the transient fallback started the run with BGOOD low. A
-* node at VDD loses 1.8 pA to it, far below the chain's off current.
+* stepping, and the transient fallback started the run with BGOOD low. The
+* deck's 818 nodes lose at most about 1.5 nA to it together, against the
+* microamps of supply current that this bench measures; the off current is
+* measured on the off-current testbench, which has no shunt.
 .option rshunt=1e12
 .control
 save vdd en wake ready i(vdd) xtop.det xtop.dref xtop.xcomparator.refg xtop.hold_n

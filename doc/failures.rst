@@ -547,7 +547,9 @@ No operating point with the latch at ss_cold, again
    with 1 Tohm from every node to ground (ngspice's rshunt) dynamic gmin
    stepping converged to the settled power-on state (BGOOD set, DLY at
    1.62 V, the links released; scratch runs, not kept). Fix: the enable
-   testbench sets rshunt to 1e12; a node at VDD loses 1.8 pA to it. With it
+   testbench sets rshunt to 1e12; its 818 nodes lose at most about 1.5 nA
+   to it together, against the microamps of supply current that it
+   measures, and the off current keeps its own testbench with no shunt. With it
    ``signoff sim`` at ss_cold gave sample 1 a wake-up of 3.52 us and met
    every enable row, and the nominal figures at tt, ss_cold and ff_hot were
    those of run ``ci-8053523`` to the printed digits (wake-up 2.92, 3.81 and
