@@ -26,12 +26,19 @@ window and shifts the count out serially.
 
 ::
 
+   aldwake_top, the hard block:
+
    RFP/RFN --> rfin --> mixer_core --> IFP/IFN --> ifamp --> AP/AN --> envdet --> DET, DREF --> comparator --> WAKE
-   LOP/LON --> loin --'  (gm + aux, quad,          3 AC-coupled      full-wave,        I_TH*R_TH threshold,      |
-                          PMOS load + CMFB)         stages, links     RC to DET,        hysteresis, READY gate    v
-                                                    held by HOLD_N    links held                          testmode --> TDO, TDO_VALID
+   LOP/LON --> loin --'  (gm + aux, quad,          3 AC-coupled      full-wave,        I_TH*R_TH threshold,
+                          PMOS load + CMFB)         stages, links     RC to DET,        hysteresis, READY gate
+                                                    held by HOLD_N    links held
    EN --> bias: beta multiplier with start-up, replicas, BGOOD latch, wake-up delay
           --> VGM, VAUX, VLOB, VOCM, VIFCM, VDCM, HOLD_N, OFF, bias currents, READY --> READY
+
+   aldwake_testmode, the test logic:
+
+   aldwake_top's WAKE, READY --> aldwake_testmode --> TDO, TDO_VALID
+   TCLK, TRST_N, TESTEN -------'
 
 The mixer core (transconductor, auxiliary pair, quad and load) is drawn in
 common-centroid rows from the PDK's device generators. Every other analog
@@ -59,6 +66,10 @@ TESTEN      input      test enable
 TDO         output     serial wake count, MSB first
 TDO_VALID   output     high for the 8 bits of the count
 ==========  =========  ==============================================================
+
+TCLK, TRST_N, TESTEN, TDO and TDO_VALID are pins of the test logic
+(aldwake_testmode), a separate block routed on sky130hd that aldwake_top does
+not contain. Connect its WAKE and READY inputs to aldwake_top's WAKE and READY.
 
 Operating conditions
 --------------------
