@@ -7,7 +7,11 @@
 * the loop's gate moved to LOOP_FWD, and joins LOOP_RET to the net that the
 * gate sat on (loop_ret below, or VGM or VAUX where that net is a port).
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth loop_ret loop_fwd aldwake_bias_open
+* Drive the mode control's always-on levels
+* With EN tied high the mode control (aldwake_mode) holds RUN, RUN_D, HOLD_N
+* and READY at VDD and OFF at VSS once READY has risen, so this bench ties
+* them to the rails and leaves the mode control's logic out.
+Xbias vdd 0 vdd 0 vdd vgm vaux vlob vocm vifcm vdcm ibcm ibif ibdet ibcmp ibth pg pf ng su loop_ret loop_fwd aldwake_bias_open
 
 * Inject in series and in shunt at the break
 Vinject loop_fwd loop_ret DC 0 AC 1
@@ -20,9 +24,9 @@ Venv env 0 0
 Xrf rfp rfn env bench_rf_source
 Xlo lop lon bench_lo_source
 Xmixer rfp rfn lop lon ifp ifn vgm vaux vlob vocm ibcm vdd 0 aldwake_mixer
-Xifamp ifp ifn ap an vifcm ibif holdn off vdd 0 aldwake_ifamp
-Xenvdet ap an det dref vdcm ibdet holdn off vdd 0 aldwake_envdet
-Xcomparator det dref ready off wake ibcmp ibth vdd 0 aldwake_comparator
+Xifamp ifp ifn ap an vifcm ibif vdd 0 vdd 0 aldwake_ifamp
+Xenvdet ap an det dref vdcm ibdet vdd 0 vdd 0 aldwake_envdet
+Xcomparator det dref vdd 0 wake ibcmp ibth vdd 0 aldwake_comparator
 Cwake wake 0 1p
 
 .control

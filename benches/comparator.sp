@@ -7,20 +7,24 @@ Vdd vdd 0 {vdd}
 Vcm cm 0 1.0
 Rsrcp cm inp 1.3k
 Rsrcn cm inn 1.3k
-Xbias1 vdd 0 vdd vgm1 vaux1 vlob1 vocm1 vifcm1 vdcm1 bgood1 ready1 holdn1 off1 ibcm1 ibif1 ibdet1 ibcmp1 ibth1 aldwake_bias
-Xifamp1 inp inn ap an vifcm1 ibif1 holdn1 off1 vdd 0 aldwake_ifamp
-Xenvdet1 ap an det1 dref1 vdcm1 ibdet1 holdn1 off1 vdd 0 aldwake_envdet
-Xcomparator1 det1 dref1 ready1 off1 wake1 ibcmp1 ibth1 vdd 0 aldwake_comparator
+* Drive the mode control's always-on levels
+* With EN tied high the mode control (aldwake_mode) holds RUN, RUN_D, HOLD_N
+* and READY at VDD and OFF at VSS once READY has risen, so this bench ties
+* them to the rails and leaves the mode control's logic out.
+Xbias1 vdd 0 vdd 0 vdd vgm1 vaux1 vlob1 vocm1 vifcm1 vdcm1 ibcm1 ibif1 ibdet1 ibcmp1 ibth1 pg1 pf1 ng1 su1 aldwake_bias
+Xifamp1 inp inn ap an vifcm1 ibif1 vdd 0 vdd 0 aldwake_ifamp
+Xenvdet1 ap an det1 dref1 vdcm1 ibdet1 vdd 0 vdd 0 aldwake_envdet
+Xcomparator1 det1 dref1 vdd 0 wake1 ibcmp1 ibth1 vdd 0 aldwake_comparator
 Cwake1 wake1 0 1p
 
 * Ramp DET of the second chain from a bench source
 * The ramp is placed around DREF once the operating point is known.
-Xbias2 vdd 0 vdd vgm2 vaux2 vlob2 vocm2 vifcm2 vdcm2 bgood2 ready2 holdn2 off2 ibcm2 ibif2 ibdet2 ibcmp2 ibth2 aldwake_bias
-Xifamp2 cm cm ap2 an2 vifcm2 ibif2 holdn2 off2 vdd 0 aldwake_ifamp
-Xenvdet2 ap2 an2 quiet2 dref2 vdcm2 ibdet2 holdn2 off2 vdd 0 aldwake_envdet
+Xbias2 vdd 0 vdd 0 vdd vgm2 vaux2 vlob2 vocm2 vifcm2 vdcm2 ibcm2 ibif2 ibdet2 ibcmp2 ibth2 pg2 pf2 ng2 su2 aldwake_bias
+Xifamp2 cm cm ap2 an2 vifcm2 ibif2 vdd 0 vdd 0 aldwake_ifamp
+Xenvdet2 ap2 an2 quiet2 dref2 vdcm2 ibdet2 vdd 0 vdd 0 aldwake_envdet
 Vramp ramp 0 PWL(0 0 1u 0)
 Rramp ramp det2 10k
-Xcomparator2 det2 dref2 ready2 off2 wake2 ibcmp2 ibth2 vdd 0 aldwake_comparator
+Xcomparator2 det2 dref2 vdd 0 wake2 ibcmp2 ibth2 vdd 0 aldwake_comparator
 Cwake2 wake2 0 1p
 
 .option num_threads=1

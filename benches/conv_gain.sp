@@ -4,7 +4,11 @@
 
 * Power the bias
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
+* Drive the mode control's always-on levels
+* With EN tied high the mode control (aldwake_mode) holds RUN, RUN_D, HOLD_N
+* and READY at VDD and OFF at VSS once READY has risen, so this bench ties
+* them to the rails and leaves the mode control's logic out.
+Xbias vdd 0 vdd 0 vdd vgm vaux vlob vocm vifcm vdcm ibcm ibif ibdet ibcmp ibth pg pf ng su aldwake_bias
 
 * Drive -40 dBm at 915 MHz against the 905 MHz LO
 .param power_dbm = -40
@@ -15,7 +19,7 @@ Xlo lop lon bench_lo_source
 
 * Load the mixer with the IF amplifier
 Xmixer rfp rfn lop lon ifp ifn vgm vaux vlob vocm ibcm vdd 0 aldwake_mixer
-Xifamp ifp ifn ap an vifcm ibif holdn off vdd 0 aldwake_ifamp
+Xifamp ifp ifn ap an vifcm ibif vdd 0 vdd 0 aldwake_ifamp
 
 .control
 set num_threads=1

@@ -15,10 +15,13 @@ Rsrcp srcp inp 1.3k
 Rsrcn srcn inn 1.3k
 
 * Bias, IF amplifier, detector and comparator load
-Xbias vdd 0 vdd vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
-Xifamp inp inn ap an vifcm ibif holdn off vddif 0 aldwake_ifamp
-Xenvdet ap an det dref vdcm ibdet holdn off vdddet 0 aldwake_envdet
-Xcomparator det dref ready off wake ibcmp ibth vddcmp 0 aldwake_comparator
+* With EN tied high the mode control (aldwake_mode) holds RUN, RUN_D, HOLD_N
+* and READY at VDD and OFF at VSS once READY has risen, so this bench ties
+* them to the rails and leaves the mode control's logic out.
+Xbias vdd 0 vdd 0 vdd vgm vaux vlob vocm vifcm vdcm ibcm ibif ibdet ibcmp ibth pg pf ng su aldwake_bias
+Xifamp inp inn ap an vifcm ibif vdd 0 vddif 0 aldwake_ifamp
+Xenvdet ap an det dref vdcm ibdet vdd 0 vdddet 0 aldwake_envdet
+Xcomparator det dref vdd 0 wake ibcmp ibth vddcmp 0 aldwake_comparator
 Cwake wake 0 1p
 
 .option num_threads=1

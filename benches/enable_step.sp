@@ -24,7 +24,8 @@ Rsrcp srcp inp 1.3k
 Rsrcn srcn inn 1.3k
 
 * Bias, IF amplifier, detector and comparator
-Xbias vdd 0 en vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
+Xbias vdd 0 run off run_d vgm vaux vlob vocm vifcm vdcm ibcm ibif ibdet ibcmp ibth pg pf ng su aldwake_bias
+Xmode vdd 0 en pg pf ng su vdcm run off run_d bgood ready holdn aldwake_mode
 Xifamp inp inn ap an vifcm ibif holdn off vdd 0 aldwake_ifamp
 Xenvdet ap an det dref vdcm ibdet holdn off vdd 0 aldwake_envdet
 Xcomparator det dref ready off wake ibcmp ibth vdd 0 aldwake_comparator

@@ -6,8 +6,12 @@
 * Each chain gets its own bias, so its sinks and references are exactly as
 * in the product. The second chain's VAUX output is left unused.
 Vdd vdd 0 {vdd}
-Xbiasa vdd 0 vdd vgma vaux vloba vocma vifcma vdcma bgooda readya holdna offa ibcma ibifa ibdeta ibcmpa ibtha aldwake_bias
-Xbiasb vdd 0 vdd vgmb vauxb vlobb vocmb vifcmb vdcmb bgoodb readyb holdnb offb ibcmb ibifb ibdetb ibcmpb ibthb aldwake_bias
+* Drive the mode control's always-on levels
+* With EN tied high the mode control (aldwake_mode) holds RUN, RUN_D, HOLD_N
+* and READY at VDD and OFF at VSS once READY has risen, so this bench ties
+* them to the rails and leaves the mode control's logic out.
+Xbiasa vdd 0 vdd 0 vdd vgma vaux vloba vocma vifcma vdcma ibcma ibifa ibdeta ibcmpa ibtha pga pfa nga sua aldwake_bias
+Xbiasb vdd 0 vdd 0 vdd vgmb vauxb vlobb vocmb vifcmb vdcmb ibcmb ibifb ibdetb ibcmpb ibthb pgb pfb ngb sub aldwake_bias
 
 * Drive each chain with its own two tones and LO
 .param power_dbm = -20
@@ -19,11 +23,11 @@ Xlob lopb lonb bench_lo_source
 
 * Run one chain with the auxiliary pair
 Xmixa rfpa rfna lopa lona ifpa ifna vgma vaux vloba vocma ibcma vdd 0 aldwake_mixer
-Xifa ifpa ifna apa ana vifcma ibifa holdna offa vdd 0 aldwake_ifamp
+Xifa ifpa ifna apa ana vifcma ibifa vdd 0 vdd 0 aldwake_ifamp
 
 * Hold the other chain's auxiliary gates at VSS
 Xmixb rfpb rfnb lopb lonb ifpb ifnb vgmb 0 vlobb vocmb ibcmb vdd 0 aldwake_mixer
-Xifb ifpb ifnb apb anb vifcmb ibifb holdnb offb vdd 0 aldwake_ifamp
+Xifb ifpb ifnb apb anb vifcmb ibifb vdd 0 vdd 0 aldwake_ifamp
 
 * Tighten the step and reltol for the IM3 lines
 * They lie about 75 dB below the tones. At a 2.5 ps step and reltol 1e-4,

@@ -3,7 +3,11 @@
 
 * Power the bias
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
+* Drive the mode control's always-on levels
+* With EN tied high the mode control (aldwake_mode) holds RUN, RUN_D, HOLD_N
+* and READY at VDD and OFF at VSS once READY has risen, so this bench ties
+* them to the rails and leaves the mode control's logic out.
+Xbias vdd 0 vdd 0 vdd vgm vaux vlob vocm vifcm vdcm ibcm ibif ibdet ibcmp ibth pg pf ng su aldwake_bias
 
 * Attach idle RF and LO source networks
 * The AC runs use the operating point, where the coupling
@@ -17,7 +21,7 @@ Xlo lop lon bench_lo_source
 Xrfin rfp rfn vgm vaux auxp auxn 0 aldwake_rfin
 Xloin lop lon vlob logp logn 0 aldwake_loin
 Xcore rfp rfn auxp auxn logp logn ifp ifn vocm ibcm cmo lg vdd 0 aldwake_mixer_core
-Xifamp ifp ifn ap an vifcm ibif holdn off vdd 0 aldwake_ifamp
+Xifamp ifp ifn ap an vifcm ibif vdd 0 vdd 0 aldwake_ifamp
 
 * Inject in series and in shunt at the break
 Vinject lg cmo DC 0 AC 1

@@ -17,11 +17,14 @@ Cblockp blockp rfp 100p
 Cblockn blockn rfn 100p
 
 * Mixer loaded by the IF amplifier
-Xbias vdd 0 vdd vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
+* With EN tied high the mode control (aldwake_mode) holds RUN, RUN_D, HOLD_N
+* and READY at VDD and OFF at VSS once READY has risen, so this bench ties
+* them to the rails and leaves the mode control's logic out.
+Xbias vdd 0 vdd 0 vdd vgm vaux vlob vocm vifcm vdcm ibcm ibif ibdet ibcmp ibth pg pf ng su aldwake_bias
 Xrfin rfp rfn vgm vaux auxp auxn 0 aldwake_rfin
 Xcore rfp rfn auxp auxn logp logn ifp ifn vocm ibcm cmo cmo vdd 0 aldwake_mixer_core
-Xifamp ifp ifn ap an vifcm ibif holdn off vdd 0 aldwake_ifamp
-Xenvdet ap an det dref vdcm ibdet holdn off vdd 0 aldwake_envdet
+Xifamp ifp ifn ap an vifcm ibif vdd 0 vdd 0 aldwake_ifamp
+Xenvdet ap an det dref vdcm ibdet vdd 0 vdd 0 aldwake_envdet
 
 * Short the outputs for the transfer runs only
 * The capacitors are negligible until they are altered to 1 F.

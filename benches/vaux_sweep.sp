@@ -9,7 +9,11 @@
 
 * Power the bias
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
+* Drive the mode control's always-on levels
+* With EN tied high the mode control (aldwake_mode) holds RUN, RUN_D, HOLD_N
+* and READY at VDD and OFF at VSS once READY has risen, so this bench ties
+* them to the rails and leaves the mode control's logic out.
+Xbias vdd 0 vdd 0 vdd vgm vaux vlob vocm vifcm vdcm ibcm ibif ibdet ibcmp ibth pg pf ng su aldwake_bias
 
 * Drive two tones of -20 dBm at 915 and 920 MHz
 .param power_dbm = -20
@@ -25,7 +29,7 @@ Voffset vauxg vaux DC {vaux_offset_mv * 1e-3}
 
 * Load the mixer with the IF amplifier
 Xmixer rfp rfn lop lon ifp ifn vgm vauxg vlob vocm ibcm vdd 0 aldwake_mixer
-Xifamp ifp ifn ap an vifcm ibif holdn off vdd 0 aldwake_ifamp
+Xifamp ifp ifn ap an vifcm ibif vdd 0 vdd 0 aldwake_ifamp
 
 * Copy each core device's terminals onto a shadow device
 * The drawn core is simulated extracted, with its devices renumbered, so the

@@ -1,8 +1,9 @@
 * aldwake top level
 .subckt aldwake_top RFP RFN LOP LON EN WAKE READY VDD VSS
 
-* Bias and references
-Xbias VDD VSS EN VGM VAUX VLOB VOCM VIFCM VDCM BGOOD READY HOLD_N OFF IB_CM IB_IF IB_DET IB_CMP IB_TH aldwake_bias
+* Bias, references and mode control
+Xbias VDD VSS RUN OFF RUN_D VGM VAUX VLOB VOCM VIFCM VDCM IB_CM IB_IF IB_DET IB_CMP IB_TH PG PF NG SU aldwake_bias
+Xmode VDD VSS EN PG PF NG SU VDCM RUN OFF RUN_D BGOOD READY HOLD_N aldwake_mode
 
 * Signal path
 Xmixer RFP RFN LOP LON IFP IFN VGM VAUX VLOB VOCM IB_CM VDD VSS aldwake_mixer
@@ -26,6 +27,13 @@ CwVIFCM VIFCM VSS 20f
 CwVDCM VDCM VSS 20f
 CwBGOOD BGOOD VSS 20f
 CwREADY READY VSS 20f
+* The mode control sits beside the bias, about 50 to 100 um of route each
+CwRUN RUN VSS 10f
+CwRUND RUN_D VSS 10f
+CwPG PG VSS 10f
+CwPF PF VSS 10f
+CwNG NG VSS 10f
+CwSU SU VSS 10f
 CwHOLDN HOLD_N VSS 40f
 CwOFF OFF VSS 40f
 CwIBCM IB_CM VSS 20f

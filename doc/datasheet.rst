@@ -32,8 +32,8 @@ window and shifts the count out serially.
    LOP/LON --> loin --'  (gm + aux, quad,          3 AC-coupled      full-wave,        I_TH*R_TH threshold,
                           PMOS load + CMFB)         stages, links     RC to DET,        hysteresis, READY gate
                                                     held by HOLD_N    links held
-   EN --> bias: beta multiplier with start-up, replicas, BGOOD latch, wake-up delay
-          --> VGM, VAUX, VLOB, VOCM, VIFCM, VDCM, HOLD_N, OFF, bias currents, READY --> READY
+   bias: beta multiplier with start-up, replicas --> VGM, VAUX, VLOB, VOCM, VIFCM, VDCM, bias currents
+   EN --> mode: BGOOD latch, headroom sense, wake-up delay --> RUN, OFF to the bias; HOLD_N, OFF, READY --> READY
 
    aldwake_testmode, the test logic:
 
@@ -471,7 +471,7 @@ little from the off-current testbench's transient.
    * - top switches of the VOCM, VIFCM and VDCM dividers (XSO, XSI, XSD), off pfets into the divider strings
      - 1.36 nA
      - 720 nA
-   * - inverters of BSET, DONE, RUN_D and CLEAR in the bias cell
+   * - inverters of BSET, DONE, RUN_D and CLEAR in the mode control
      - 1.28 nA
      - 464 nA
    * - hold inverters of the IF amplifier and the detector (XHI)
@@ -683,8 +683,8 @@ TRIP_V, HYSTERESIS_V    rising trip and hysteresis of DET - DREF                
                                                                                      4.78 mV
 COMPARATOR_DELAY_NS     WAKE delay behind the model's own detector crossing on a     45.8 ns      ``model/detector.sp``
                         -40 dBm step of the detector and comparator
-WAKEUP_NS               EN's rise to READY on the bias cell alone, after 2 us with   2897 ns      ``model/wakeup.sp``
-                        EN low
+WAKEUP_NS               EN's rise to READY on the bias and mode control alone,       2897 ns      ``model/wakeup.sp``
+                        after 2 us with EN low
 ======================  ===========================================================  ===========  ==============================
 
 The same bench compares the model with transistor simulations at the same

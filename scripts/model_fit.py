@@ -18,7 +18,7 @@ FIT_BENCHES = BENCHES / "model"
 MODEL = ROOT / "model" / "aldwake_model.sv"
 TESTBENCH = FIT_BENCHES / "model_tb.sv"
 CELLS = ROOT / "cells"
-LEAF_CELLS = ("aldwake_bias", "aldwake_rfin", "aldwake_loin", "aldwake_mixer_core",
+LEAF_CELLS = ("aldwake_bias", "aldwake_mode", "aldwake_rfin", "aldwake_loin", "aldwake_mixer_core",
               "aldwake_ifamp", "aldwake_envdet", "aldwake_comparator")
 IF_HZ = 10e6
 QUIET_DBM = -60.0

@@ -14,9 +14,12 @@ Btonen an cm V = -0.5e-3 * sin(6.283185307179586 * 10e6 * time)
 + * ({stepping} > 0.5 ? (time < 0.6e-6 ? {quiet_amp_mv} : {burst_amp_mv}) : {tone_amp})
 
 * Bias the detector and its comparator
-Xbias vdd 0 vdd vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
-Xenvdet ap an det dref vdcm ibdet holdn off vdd 0 aldwake_envdet
-Xcomparator det dref ready off wake ibcmp ibth vdd 0 aldwake_comparator
+* With EN tied high the mode control (aldwake_mode) holds RUN, RUN_D, HOLD_N
+* and READY at VDD and OFF at VSS once READY has risen, so this bench ties
+* them to the rails and leaves the mode control's logic out.
+Xbias vdd 0 vdd 0 vdd vgm vaux vlob vocm vifcm vdcm ibcm ibif ibdet ibcmp ibth pg pf ng su aldwake_bias
+Xenvdet ap an det dref vdcm ibdet vdd 0 vdd 0 aldwake_envdet
+Xcomparator det dref vdd 0 wake ibcmp ibth vdd 0 aldwake_comparator
 Cwake wake 0 1p
 
 .control

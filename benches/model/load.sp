@@ -4,7 +4,11 @@
 
 * Power the bias
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
+* Drive the mode control's always-on levels
+* With EN tied high the mode control (aldwake_mode) holds RUN, RUN_D, HOLD_N
+* and READY at VDD and OFF at VSS once READY has risen, so this bench ties
+* them to the rails and leaves the mode control's logic out.
+Xbias vdd 0 vdd 0 vdd vgm vaux vlob vocm vifcm vdcm ibcm ibif ibdet ibcmp ibth pg pf ng su aldwake_bias
 
 * Run the bench LO with the RF source quiet
 * The quad's crossings join the outputs twice an LO period, so the load is
@@ -13,7 +17,7 @@ Venv env 0 0
 Xrf rfp rfn env bench_rf_source
 Xlo lop lon bench_lo_source
 Xmixer rfp rfn lop lon ifp ifn vgm vaux vlob vocm ibcm vdd 0 aldwake_mixer
-Xifamp ifp ifn ap an vifcm ibif holdn off vdd 0 aldwake_ifamp
+Xifamp ifp ifn ap an vifcm ibif vdd 0 vdd 0 aldwake_ifamp
 
 * Push a 10 MHz test current into IFP and out of IFN
 * 2.5 uA gives about the output swing of a -40 dBm tone.

@@ -2,7 +2,11 @@
 
 * Power the bias
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
+* Drive the mode control's always-on levels
+* With EN tied high the mode control (aldwake_mode) holds RUN, RUN_D, HOLD_N
+* and READY at VDD and OFF at VSS once READY has risen, so this bench ties
+* them to the rails and leaves the mode control's logic out.
+Xbias vdd 0 vdd 0 vdd vgm vaux vlob vocm vifcm vdcm ibcm ibif ibdet ibcmp ibth pg pf ng su aldwake_bias
 
 * Sweep the gates around their bias
 * The auxiliary gates are AC-coupled in the chain, so they get the share of
@@ -19,7 +23,7 @@ Blogn logn 0 V = v(vlob) - {lo_gate}
 Xcore rfp rfn auxp auxn logp logn ifp ifn vocm ibcm lg lg vdd 0 aldwake_mixer_core
 
 * Load with the IF amplifier and short the outputs differentially
-Xifamp ifp ifn ap an vifcm ibif holdn off vdd 0 aldwake_ifamp
+Xifamp ifp ifn ap an vifcm ibif vdd 0 vdd 0 aldwake_ifamp
 Vshort ifp ifn 0
 
 .control

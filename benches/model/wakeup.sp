@@ -1,14 +1,16 @@
 * aldwake model fit wake-up time
-* The bias cell alone: READY comes from its latch, headroom sense and delay,
-* and none of them sees the rest of the chain.
+* The bias and mode control alone: READY comes from the mode control's latch,
+* headroom sense and delay, and none of them sees the rest of the chain.
 .include $ROOT/cells/aldwake_bias.spice
+.include $ROOT/cells/aldwake_mode.spice
 
 * Drop EN for 2 us, then raise it
 Vdd vdd 0 {vdd}
 * Drive EN as a PMIC's CMOS output does: a 2 ns edge through 1 kohm
 Ven en_drive 0 PWL(0 {vdd} 1u {vdd} 1.002u 0 3u 0 3.002u {vdd})
 Ren en_drive en 1k
-Xbias vdd 0 en vgm vaux vlob vocm vifcm vdcm bgood ready holdn off ibcm ibif ibdet ibcmp ibth aldwake_bias
+Xbias vdd 0 run off run_d vgm vaux vlob vocm vifcm vdcm ibcm ibif ibdet ibcmp ibth pg pf ng su aldwake_bias
+Xmode vdd 0 en pg pf ng su vdcm run off run_d bgood ready holdn aldwake_mode
 Cready ready 0 20f
 
 * Load VGM with the 10 pF of the RF input's terminations

@@ -22,8 +22,8 @@ agree; WAKE is valid while READY is high. Tie EN high for the always-on mode.
  LOP/LON --> loin --'  (gm + aux, quad,          3 AC-coupled      full-wave,        I_TH*R_TH threshold,
                         PMOS load + CMFB)         stages, links     RC to DET,        hysteresis, READY gate
                                                   held by HOLD_N    links held
- EN --> bias: beta multiplier with start-up, full-size replicas, BGOOD latch, wake-up delay
-        --> VGM, VAUX, VLOB, VOCM, VIFCM, VDCM, bias currents, HOLD_N, OFF, READY --> READY
+ bias: beta multiplier with start-up, full-size replicas --> VGM, VAUX, VLOB, VOCM, VIFCM, VDCM, bias currents
+ EN --> mode: BGOOD latch, headroom sense, wake-up delay --> RUN, OFF to the bias; HOLD_N, OFF, READY --> READY
 ```
 
 ## Results
@@ -163,7 +163,7 @@ stock OpenROAD flow on sky130hd, and prints each case. `make iip3-sweep` and
 
 | path | contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block, and the levels above (`aldwake_mixer`, `aldwake_top`) |
+| `cells/` | one SPICE subcircuit a block, and the levels above (`aldwake_mixer`, `aldwake_top`); the bias (`aldwake_bias`) and its mode control (`aldwake_mode`) are two blocks |
 | `model/` | the real-number model of the chain |
 | `rtl/`, `flow/` | the test logic and its flow configuration on sky130hd |
 | `layout/` | the Magic script that draws the mixer core |
