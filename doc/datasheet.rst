@@ -94,8 +94,8 @@ each 50 ohm half of the source has an EMF amplitude of sqrt(200 ohm * P)
 Electrical characteristics
 --------------------------
 
-The figures are from ``make test`` in a clean clone of commit 8053523 (run
-``ci-8053523``), unless a row names another run. A figure marked extracted
+The figures are from ``make test`` in a clean clone of commit c761ec2 (run
+``ci-c761ec2``), unless a row names another run. A figure marked extracted
 comes from a testbench that holds the drawn core as extracted (capacitance
 only, with the other blocks as schematics), schematic from one that holds no
 core, and model from the real-number model. Rows that the specification
@@ -131,8 +131,8 @@ holds at typical only show the other corners where the testbench prints them.
    * - IIP3 over 15 mismatch samples
      - as above, fixed seeds
      - at least 0 dBm
-     - 14.90 to 18.14 dBm
-     - 10.85 to 13.25 dBm
+     - 13.81 to 18.04 dBm
+     - 10.07 to 13.11 dBm
      - not run
      - extracted
    * - IIP3 improvement by the auxiliary pair
@@ -145,7 +145,7 @@ holds at typical only show the other corners where the testbench prints them.
    * - The same over 15 mismatch samples
      - fixed seeds
      - at least 6 dB
-     - 3.84 to 7.81 dB, 11 samples below 6 dB (unmet, out of reach; best
+     - 3.80 to 8.01 dB, 12 samples below 6 dB (unmet, out of reach; best
        4.55 to 8.10 dB on the cells before the duty-cycled mode)
      - not run
      - not run
@@ -212,25 +212,25 @@ holds at typical only show the other corners where the testbench prints them.
      - composed from block testbenches, mean and 3 sigma of 30 fixed-seed
        samples
      - -56 to -44 dBm
-     - -50.60 (-52.64 to -48.30) dBm
-     - -51.37 (-54.33 to -47.60) dBm
-     - -47.56 (-48.90 to -46.07) dBm
+     - -50.70 (-52.55 to -48.85) dBm
+     - -51.51 (-54.27 to -48.76) dBm
+     - -47.65 (-48.83 to -46.47) dBm
      - extracted
    * - Threshold margin with no RF
      - comparator trip less DET - DREF through the mismatched IF amplifier,
        least of 30 samples
      - at least 0 mV
-     - 15.4 mV
-     - 11.5 mV
-     - 21.9 mV
+     - 13.9 mV
+     - 9.6 mV
+     - 20.5 mV
      - extracted
    * - Bias settling
      - every bias output within 1%, counted from the end of a 10 us supply
        ramp
      - at most 20 us
-     - 6.88 us
-     - 17.48 us
-     - 2.66 us
+     - 6.90 us
+     - 17.49 us
+     - 2.64 us
      - schematic
    * - WAKE during start-up
      - peak through a 10 us and a 500 us supply ramp, 30 samples each
@@ -244,14 +244,14 @@ holds at typical only show the other corners where the testbench prints them.
      - at most 1.52 V
      - 1.18 V
      - 1.17 V
-     - 1.40 V
+     - 1.41 V
      - schematic
    * - Supply step
      - DET excursion against the trip, VDD stepped by 0.1 V in 100 ns and
        back under a -60 dBm carrier, whole chain
      - at most 0.5
      - 0.14
-     - 0.20
+     - 0.19
      - 0.10
      - extracted
    * - Supply current
@@ -340,10 +340,10 @@ and EN falls during the burst.
      - 2.33 us
    * - First READY after the supply ramp with EN low
      - 10 and 500 us ramps, EN rising 40 us after the ramp, 30 mismatch
-       samples, largest
+       samples, largest (run ``ci-c761ec2``)
      - at most 5 us
-     - 3.15 us
-     - 4.15 us
+     - 3.07 us
+     - 4.05 us
      - 2.45 us
    * - Links released to READY
      - whole chain
@@ -422,17 +422,17 @@ and EN falls during the burst.
    * - DET - DREF at READY over the trip, block testbench
      - IF amplifier, detector and comparator, a 100 mV step and a 10 MHz
        tone at the level of a -56 dBm carrier at EN's rise, four phases of
-       the release, 30 mismatch samples, worst
+       the release, 30 mismatch samples, worst (run ``ci-c761ec2``)
      - at most 0.2
-     - 0.081
-     - 0.067
-     - 0.090
+     - 0.080
+     - 0.061
+     - 0.094
    * - Links released to READY, block testbench
-     - the same samples, least
+     - the same samples, least (run ``ci-c761ec2``)
      - at least 0.3 us
-     - 0.494 us
-     - 0.590 us
-     - 0.411 us
+     - 0.500 us
+     - 0.599 us
+     - 0.415 us
 
 The average current is an upper bound: the window is counted to READY plus
 2 us, as a PMIC that reads WAKE for 2 us would leave it, and the rest of the

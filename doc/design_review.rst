@@ -507,8 +507,10 @@ and the second drawing of the core) and say so.
      - moderate
      - A budget for each new testbench: the enable testbench at most 15
        CPU-minutes a corner, the block mismatch testbench at most 20 for its
-       30 samples. The testbenches keep to their budgets; CI as a whole does
-       not keep to its 45 minutes, which stays open in ``signoff/pending``.
+       30 samples. The mode logic is a block of its own (aldwake_mode),
+       which the always-on block testbenches tie to its always-on levels.
+       CI as a whole does not keep to its 45 minutes, which stays open in
+       ``signoff/pending``.
      - Run ``ci-8053523``: the enable testbench took 22.8 run-minutes for
        its three corners (7.6 a corner against 15) and the enable-step
        testbench 25.9 for its 93 runs (8.6 a corner's 31 runs against 20);
@@ -517,25 +519,40 @@ and the second drawing of the core) and say so.
        (specification check 4747 s, planted faults 600 s), over its 45
        minutes, with 631 run-minutes in the specification check and 14
        single-thread decks of the lowest scheduling weight beside it (design
-       failures, "Mismatch runs cut off beside CI"). Measured
-       cause: the first 200 ns of the conversion-gain testbench at tt take
-       the same 22630 time points and 53709 Newton iterations on the cells
-       before the mode (commit 672de13) as on today's, but 2.3 times the
-       device-load time (14.9 against 6.6 s), as the bias cell's mode logic
-       and the IF amplifier's link switches take it from 74 to 161
-       transistors (scratch runs, not kept). The always-on whole-chain
-       testbenches grew about so (threshold 154, IIP3 141 and auxiliary pair
-       108 run-minutes, against 61, 75 and 43 in run ``ci-ec7391a``). Fewer
-       samples or a coarser step would ease a gate, and ngspice's device
-       bypass would move the IIP3 figures at the edge of transient accuracy,
-       so none is done. A scratch run with the bias cell's mode logic (74
-       of its 120 transistors) replaced by its always-on levels took that
-       testbench's first 200 ns in 14.7 s against 26.5 s with today's cell,
-       side by side (not kept). Moving the logic into a block of its own,
-       which the mixer and IF block testbenches tie to those levels, would
-       so save about 40% of their ~440 run-minutes and leave CI near 65
-       minutes, still over; it is not done, as it alone would not reach 45
-       minutes. Listed as ``ci_time`` in ``signoff/pending``.
+       failures, "Mismatch runs cut off beside CI"). The bias cell's mode
+       logic took the always-on block testbenches from 74 to 161
+       transistors, and the first 200 ns of the conversion-gain testbench
+       at tt took 2.3 times the device-load time at the same time points
+       (scratch runs, not kept). The CI run of commit a5ea5a1 then ran past
+       its 7200 s time-out (design failures, "CI past its two-hour
+       time-out"). Since commit c761ec2 the mode logic is a block of its
+       own, aldwake_mode, which the always-on block testbenches tie to its
+       always-on levels, with the same figures at tt.
+       Run ``ci-c761ec2`` took 7259 s in all, past the 7200 s time-out
+       (specification check 6178 s, planted faults 1025 s, where the
+       detector-replica fault ran its 90 samples one after another; it now
+       aims at a row with nominal devices, three short runs, not yet
+       measured in a full run), with 820 run-minutes in the
+       specification check: threshold 119 (93 runs), IIP3 115 (33),
+       auxiliary pair 106 (16), start-up with EN low 86 (186), enable step
+       61 (93), enable 57 (3), strong burst 54 (3), wake 51 (3), slow ramp
+       28, block supply step 24, pattern 24, supply step 23, comparator 19,
+       start-up 16 and the rest 27. On that run the enable testbench took
+       18.9 run-minutes a corner against its budget of 15, and the
+       enable-step testbench 20.3 for a corner's 31 runs against 20. The
+       machine ran slower than in run ``ci-8053523``: on the cells before
+       the split the two-tone testbench at tt took 355 s in a scratch run,
+       eight runs at a time, against 256 s a run on average in run
+       ``ci-8053523`` (141 run-minutes for 33 runs). Tying the mode control
+       in the always-on whole-chain testbenches (wake, strong burst, pattern
+       and supply current, 134 run-minutes) would save more, but would take
+       those whole-chain rows off the full top level, so it is not done.
+       Not adopted: ngspice's device bypass moved the conversion gain by
+       +0.09 dB and the threshold's mixer gain by +0.35 dB at tt, and KLU
+       gave the same two-tone figures but no shorter run on a 40 ns
+       profile, where device evaluation takes 72% of the time (scratch
+       runs, not kept). Fewer samples or a coarser step would ease a gate.
+       Listed as ``ci_time`` in ``signoff/pending``.
    * - AS7
      - Shared diffusion can't leave DP with no wire; a short strap remains.
      - moderate

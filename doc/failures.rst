@@ -597,6 +597,33 @@ Whole-chain testbenches slower than needed
    ff_hot, against 0.4260, 0.4877 and 0.3404 us at 20 ps, in 5.5 instead of
    9.4 minutes a corner (/tmp/aldwake_runs/me/burst_step, not kept).
 
+CI past its two-hour time-out
+   The CI run of commit a5ea5a1, a change to the datasheet alone, was
+   stopped at its 7200 s time-out in the specification check; the same
+   testbenches had taken 89 min 43 s in run ``ci-8053523``. The always-on
+   block testbenches carried the bias cell's 82 mode devices (the BGOOD
+   latch, the wake-up delay, the headroom sense, the release and READY)
+   and ngspice evaluated each at every time point, although with EN high
+   every one of them sits at a rail; on a 40 ns two-tone profile at tt
+   device evaluation took 72% of the run. Fix: the mode logic is a block
+   of its own, aldwake_mode, and the always-on block testbenches tie its
+   outputs to the rails and leave its logic out, while every testbench that
+   starts the bias, steps the supply or drives EN, and every whole-chain
+   testbench, keeps it. At tt the changed testbenches gave the same figures
+   as before to the printed digits (the comparator's trip within 0.01 mV,
+   17.634 and 17.644 mV), and one run each took 193 instead of 355 s for
+   the two-tone testbench, 300 instead of 777 s for the auxiliary pair, 78
+   instead of 152 s for the conversion gain and 63 instead of 180 s for the
+   threshold composition (``signoff sim`` at tt in scratch clones of
+   a5ea5a1 and of the split, six to eight runs at a time, not kept).
+   Run ``ci-c761ec2`` of the split then took 7259 s in all on this
+   machine, still past the time-out, with 1025 s in the planted faults,
+   where the detector-replica fault ran its 90 mismatch samples one after
+   another. That fault now aims at a row of the block supply-step
+   testbench with nominal devices, which it misses at tt and ss_cold (0.70
+   and 1.01 of the trip against 0.5) in three short runs; a full CI run of
+   that change has not been made (design review, AS6).
+
 Shared control lines loaded as a circuit
    To share the latency measure between the wake testbench and the model's
    latency testbench, the measure was first a command file read with

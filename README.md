@@ -33,7 +33,7 @@ testbench instantiates it simulates its extracted netlist, with the units of eac
 transistor merged (`make netlist`). The other blocks are schematics with
 estimated wire loads. Every figure below, unless a footnote names another run,
 is from `.ci/run` (`make test`) in a
-clean clone of commit 8053523 with an empty HOME (run ``ci-8053523``, 89 min 43 s
+clean clone of commit c761ec2 with an empty HOME (run ``ci-c761ec2``, 7259 s
 on 8 cores), where `signoff run signoff/aldwake_core.toml` ended SIGNOFF PASS
 and `signoff run signoff/aldwake.toml` SIGNOFF OPEN, with every planted fault
 caught and only the row marked out of reach unmet. CI took longer than the 45
@@ -47,29 +47,29 @@ and ff_hot (ff, 1.98 V, 105 C, low R and C). The datasheet
 | conversion gain | at least 8 dB | 10.30 dB | 10.96 dB | 8.67 dB | extracted core | met |
 | IIP3 | at least 0 dBm | 16.29 dBm | 11.90 dBm | 15.72 dBm | extracted core | met |
 | IIP3, stretch | at least 6 dBm | 16.29 dBm | 11.90 dBm | 15.72 dBm | extracted core | met |
-| IIP3 over 15 mismatch samples | at least 0 dBm | 14.90 to 18.14 dBm | 10.85 to 13.25 dBm | | extracted core | met |
+| IIP3 over 15 mismatch samples | at least 0 dBm | 13.81 to 18.04 dBm | 10.07 to 13.11 dBm | | extracted core | met |
 | IIP3 improvement by the auxiliary pair | at least 6 dB at tt, schematic | 6.05 dB extracted, 7.45 dB schematic (1) | | | both | met |
-| the same over 15 mismatch samples | at least 6 dB | 3.84 to 7.81 dB (11 below) | | | extracted core | out of reach (3) |
+| the same over 15 mismatch samples | at least 6 dB | 3.80 to 8.01 dB (12 below) | | | extracted core | out of reach (3) |
 | DSB noise figure estimate, stretch | at most 20 dB | 22.2 dB | 21.2 dB | 23.6 dB | extracted core (2) | missed |
 | wake latency at -40 dBm | at most 0.5 us | 0.071 us | 0.083 us | 0.072 us | extracted core | met |
 | WAKE peak in -60 dBm | at most 10% of VDD | 9e-7 % | 4e-8 % | 2e-7 % | extracted core | met |
 | bit errors after the step, and in the 8-bit pattern | 0 | 0 | 0 | 0 | extracted core | met |
-| composed threshold, mean and 3 sigma of 30 samples | -56 to -44 dBm | -52.6 to -48.3 dBm | -54.3 to -47.6 dBm | -48.9 to -46.1 dBm | extracted core | met |
+| composed threshold, mean and 3 sigma of 30 samples | -56 to -44 dBm | -52.6 to -48.9 dBm | -54.3 to -48.8 dBm | -48.8 to -46.5 dBm | extracted core | met |
 | supply current | at most 2.8 mA at tt | 2.07 mA | | | extracted core | met |
 | mixer headroom, least V_DS - V_DSAT | at least 50 mV | 117 mV | 71 mV | 98 mV | extracted core | met |
 | model conversion gain less the transistors' | within 1 dB at tt | +0.02 dB | | | model and extracted core | met |
 | test logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | RTL in Icarus | met |
 | test logic worst setup and hold slack, slow and fast corners | at least 0 ns | 75.99 ns, 0.21 ns | | | routed on sky130hd | met |
 | test logic routing, antenna and DRC violations | 0 | 0 | | | routed on sky130hd | met |
-| wake-up time, EN's rise to READY (4) | at most 5 us | 2.92 us | 3.81 us | 2.31 us | extracted core | met |
+| wake-up time, EN's rise to READY (4) | at most 5 us | 2.93 us | 3.83 us | 2.32 us | extracted core | met |
 | READY after the links' release | at least 0.3 us | 0.53 us | 0.64 us | 0.43 us | extracted core | met |
-| WAKE peak from EN's rise to READY | at most 10% of VDD | 3e-05 % | 5e-05 % | 2e-05 % | extracted core | met |
-| WAKE after a -40 dBm burst starting at READY | at most 0.5 us | 0.076 us | 0.088 us | 0.076 us | extracted core | met |
+| WAKE peak from EN's rise to READY | at most 10% of VDD | 2e-05 % | 4e-05 % | 2e-05 % | extracted core | met |
+| WAKE after a -40 dBm burst starting at READY | at most 0.5 us | 0.068 us | 0.082 us | 0.076 us | extracted core | met |
 | WAKE low after EN falls | at most 100 ns | 4.2 ns | 5.5 ns | 3.6 ns | extracted core | met |
 | off current, EN low | at most 1 uA at tt, 5 uA at ff_hot | 8.1 nA | 0.17 nA | 2.26 uA | extracted core | met |
 | average current, one window every 1 ms | at most 20 uA at tt | 15.4 uA | | | extracted core | met |
-| DET - DREF at READY from an LO-start step, 30 samples | at most 0.2 of the trip | 0.081 | 0.067 | 0.090 | schematic blocks | met |
-| first READY after a supply ramp with EN low, 30 samples (5) | at most 5 us | 3.15 us | 4.15 us | 2.45 us | extracted core | met |
+| DET - DREF at READY from an LO-start step, 30 samples | at most 0.2 of the trip | 0.080 | 0.061 | 0.094 | schematic blocks | met |
+| first READY after a supply ramp with EN low, 30 samples (5) | at most 5 us | 3.07 us | 4.05 us | 2.45 us | extracted core | met |
 
 (1) signoff holds the row on the extracted core, where it is met by 0.05 dB.
 The schematic figure is from `signoff sim signoff/aldwake.toml iip3_aux
@@ -81,8 +81,9 @@ transfer taken at 915 MHz and the transconductor's flicker terms dropped.
 (3) Three recorded attempts (`doc/attempts/`) show the row out of reach, so it
 carries out_of_reach and stays listed in `signoff/pending` with its best
 figure (4.55 to 8.10 dB on the cells before the duty-cycled mode). The bias
-cell's new devices move every later mismatch draw, so the same seeds now
-give other samples.
+cell's new devices, and then the mode control's move into a block of its
+own, moved every later mismatch draw, so the same seeds now give other
+samples.
 (4) The duty-cycled mode's rows are the project's own (`signoff/aldwake.toml`),
 with every figure of the mode in the datasheet's section on duty-cycled
 listening. `make enable-mismatch` on commit 920b4f7 (30 fixed-seed samples of
@@ -97,10 +98,16 @@ edge and the BGOOD latch move within one step, and Newton settled the latch
 on its cleared side. The testbench now puts a time point every 20 ns through
 the first EN window (commit 04b8be3), and all 180 runs meet the row (design
 failures, "BGOOD falling in the first EN window").
-(6) CI took 89 min 43 s in run ``ci-8053523`` (specification check 4747 s,
-planted faults 600 s), against the 45 minutes allowed on 8 cores. The
-measured cause, and why no testbench is cut, are in the design review's
-AS6; the item stays listed in `signoff/pending` as `ci_time`.
+(6) CI took 7259 s (121 min) in run ``ci-c761ec2`` (specification check 6178 s,
+planted faults 1025 s), against the 45 minutes allowed on 8 cores and past
+the 7200 s at which the CI run of commit a5ea5a1 had been stopped. The
+planted detector-replica fault, which ran 90 samples one after another,
+now aims at a row with nominal devices (three short runs); no full CI run
+of that change has been made. The mode
+control is now a block of its own, which the always-on block testbenches
+tie to its always-on levels; what remains, and why no testbench is cut, is
+in the design review's AS6. The item stays listed in `signoff/pending` as
+`ci_time`.
 
 The start-up, slow-ramp, loop-stability, common-mode step, supply-step,
 strong-burst and mismatch rows are printed by the same run, and what it
