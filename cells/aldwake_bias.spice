@@ -27,7 +27,6 @@ XSS2 SU OFF VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2
 * RUN_D rises after OFF has released SU, so the step reaches the injector.
 XCSK RUN_D SU sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, lifts SU near 0.65 VDD
 
-
 * Turn every current off while RUN is low
 * What is left is leakage of off devices; the aldwake datasheet lists each
 * path with its current under Duty-cycled listening, Off-current budget.

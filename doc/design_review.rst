@@ -527,7 +527,7 @@ and the second drawing of the core) and say so.
        its 7200 s time-out (design failures, "CI past its two-hour
        time-out"). Since commit c761ec2 the mode logic is a block of its
        own, aldwake_mode, which the always-on block testbenches tie to its
-       always-on levels, with the same figures at tt.
+       always-on levels, with the same figures at tt within 0.1%.
        Run ``ci-c761ec2`` took 7259 s in all, past the 7200 s time-out
        (specification check 6178 s, planted faults 1025 s, where the
        detector-replica fault ran its 90 samples one after another; it now

@@ -604,15 +604,15 @@ CI past its two-hour time-out
    block testbenches carried the bias cell's 82 mode devices (the BGOOD
    latch, the wake-up delay, the headroom sense, the release and READY)
    and ngspice evaluated each at every time point, although with EN high
-   every one of them sits at a rail; on a 40 ns two-tone profile at tt
-   device evaluation took 72% of the run. Fix: the mode logic is a block
-   of its own, aldwake_mode, and the always-on block testbenches tie its
-   outputs to the rails and leave its logic out, while every testbench that
-   starts the bias, steps the supply or drives EN, and every whole-chain
-   testbench, keeps it. At tt the changed testbenches gave the same figures
-   as before to the printed digits (the comparator's trip within 0.01 mV,
-   17.634 and 17.644 mV), and one run each took 193 instead of 355 s for
-   the two-tone testbench, 300 instead of 777 s for the auxiliary pair, 78
+   every one of them sits at a rail (device evaluation took 72% of a 40 ns
+   two-tone profile at tt, measured after the split). Fix: the mode logic
+   is a block of its own, aldwake_mode, and the always-on block testbenches
+   tie its outputs to the rails and leave its logic out, while every
+   testbench that starts the bias, steps the supply or drives EN, and every
+   whole-chain testbench, keeps it. At tt the changed testbenches gave the
+   same figures as before within 0.1% (the comparator's trip 17.634 and
+   17.644 mV, the detector's output at -50 dBm 18.436 and 18.424 mV), and
+   one run each took 193 instead of 355 s for the two-tone testbench, 300 instead of 777 s for the auxiliary pair, 78
    instead of 152 s for the conversion gain and 63 instead of 180 s for the
    threshold composition (``signoff sim`` at tt in scratch clones of
    a5ea5a1 and of the split, six to eight runs at a time, not kept).
